@@ -1,0 +1,43 @@
+* sw_comparator_array: 15 comparators in tap order with the clock buffer
+.subckt sw_comparator_array VDD VSS VIN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLK
++ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+
+* clock buffer
+xclkbuf CLK VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
+
+* comparators
+xc1 VDD VSS VIN T1 CLKD Q1 sw_comparator
+xc2 VDD VSS VIN T2 CLKD Q2 sw_comparator
+xc3 VDD VSS VIN T3 CLKD Q3 sw_comparator
+xc4 VDD VSS VIN T4 CLKD Q4 sw_comparator
+xc5 VDD VSS VIN T5 CLKD Q5 sw_comparator
+xc6 VDD VSS VIN T6 CLKD Q6 sw_comparator
+xc7 VDD VSS VIN T7 CLKD Q7 sw_comparator
+xc8 VDD VSS VIN T8 CLKD Q8 sw_comparator
+xc9 VDD VSS VIN T9 CLKD Q9 sw_comparator
+xc10 VDD VSS VIN T10 CLKD Q10 sw_comparator
+xc11 VDD VSS VIN T11 CLKD Q11 sw_comparator
+xc12 VDD VSS VIN T12 CLKD Q12 sw_comparator
+xc13 VDD VSS VIN T13 CLKD Q13 sw_comparator
+xc14 VDD VSS VIN T14 CLKD Q14 sw_comparator
+xc15 VDD VSS VIN T15 CLKD Q15 sw_comparator
+
+* estimated wire loads, trunks of about 300 um and outputs of about 40 um
+cvin VIN VSS 30f
+cclk CLKD VSS 30f
+cq1 Q1 VSS 4f
+cq2 Q2 VSS 4f
+cq3 Q3 VSS 4f
+cq4 Q4 VSS 4f
+cq5 Q5 VSS 4f
+cq6 Q6 VSS 4f
+cq7 Q7 VSS 4f
+cq8 Q8 VSS 4f
+cq9 Q9 VSS 4f
+cq10 Q10 VSS 4f
+cq11 Q11 VSS 4f
+cq12 Q12 VSS 4f
+cq13 Q13 VSS 4f
+cq14 Q14 VSS 4f
+cq15 Q15 VSS 4f
+.ends sw_comparator_array
