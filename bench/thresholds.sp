@@ -1,0 +1,148 @@
+* speedwindow thresholds, 15 comparators on their own inputs, 15 binary searches in one run
+.include ../netlist/sw_reference.spice
+
+.param period=40n t0=20n
+.param settle_edges=15 probes=12 span=32m
+.param stop_time={t0 + (settle_edges + probes + 1)*period}
+.csparam period={period}
+.csparam t0={t0}
+.csparam settle_edges={settle_edges}
+.csparam probes={probes}
+.csparam span={span}
+.csparam stop_time={stop_time}
+.csparam vdd={vdd}
+.csparam vref={vref}
+
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rvref vref_source vref 10k
+vclock clock_source 0 pulse(0 {vdd} {t0 - 0.1n} 0.2n 0.2n {0.5*period - 0.2n} {period})
+rclock clock_source clk 100
+
+* untrimmed, TRIM = 16
+xreference vref 0 0 0 0 vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t8 vdd 0 sw_reference
+
+* comparators, each on its own source through 20 ohm
+xclock clk 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
+vin1 s1 0 dc {vref - 7*20m}
+vin2 s2 0 dc {vref - 6*20m}
+vin3 s3 0 dc {vref - 5*20m}
+vin4 s4 0 dc {vref - 4*20m}
+vin5 s5 0 dc {vref - 3*20m}
+vin6 s6 0 dc {vref - 2*20m}
+vin7 s7 0 dc {vref - 20m}
+vin8 s8 0 dc {vref}
+vin9 s9 0 dc {vref + 20m}
+vin10 s10 0 dc {vref + 2*20m}
+vin11 s11 0 dc {vref + 3*20m}
+vin12 s12 0 dc {vref + 4*20m}
+vin13 s13 0 dc {vref + 5*20m}
+vin14 s14 0 dc {vref + 6*20m}
+vin15 s15 0 dc {vref + 7*20m}
+rin1 s1 in1 20
+rin2 s2 in2 20
+rin3 s3 in3 20
+rin4 s4 in4 20
+rin5 s5 in5 20
+rin6 s6 in6 20
+rin7 s7 in7 20
+rin8 s8 in8 20
+rin9 s9 in9 20
+rin10 s10 in10 20
+rin11 s11 in11 20
+rin12 s12 in12 20
+rin13 s13 in13 20
+rin14 s14 in14 20
+rin15 s15 in15 20
+xc1 vdd 0 in1 t1 clkd q1 sw_comparator
+xc2 vdd 0 in2 t2 clkd q2 sw_comparator
+xc3 vdd 0 in3 t3 clkd q3 sw_comparator
+xc4 vdd 0 in4 t4 clkd q4 sw_comparator
+xc5 vdd 0 in5 t5 clkd q5 sw_comparator
+xc6 vdd 0 in6 t6 clkd q6 sw_comparator
+xc7 vdd 0 in7 t7 clkd q7 sw_comparator
+xc8 vdd 0 in8 t8 clkd q8 sw_comparator
+xc9 vdd 0 in9 t9 clkd q9 sw_comparator
+xc10 vdd 0 in10 t10 clkd q10 sw_comparator
+xc11 vdd 0 in11 t11 clkd q11 sw_comparator
+xc12 vdd 0 in12 t12 clkd q12 sw_comparator
+xc13 vdd 0 in13 t13 clkd q13 sw_comparator
+xc14 vdd 0 in14 t14 clkd q14 sw_comparator
+xc15 vdd 0 in15 t15 clkd q15 sw_comparator
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+cq8 q8 0 5f
+cq9 q9 0 5f
+cq10 q10 0 5f
+cq11 q11 0 5f
+cq12 q12 0 5f
+cq13 q13 0 5f
+cq14 q14 0 5f
+cq15 q15 0 5f
+
+.control
+set num_threads=1
+save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
+
+* each probe is applied 10 ns after an edge and read 10 ns after the next
+let low = vector(15)
+let high = vector(15)
+let k = 0
+while k < 15
+  let low[k] = vref + (k - 7)*20m - span
+  let high[k] = vref + (k - 7)*20m + span
+  let k = k + 1
+end
+let half = vdd/2
+let when = t0 + settle_edges*period + 10n
+stop when time > $&when
+tran 0.05n $&stop_time 0 0.5n
+
+let probe = 0
+while probe < probes
+  let k = 0
+  while k < 15
+    let number = k + 1
+    let middle = (low[k] + high[k])/2
+    alter vin$&number dc = $&middle
+    let k = k + 1
+  end
+  let when = when + period
+  delete all
+  stop when time > $&when
+  resume
+  let last = length(time) - 1
+  let k = 0
+  while k < 15
+    let number = k + 1
+    let middle = (low[k] + high[k])/2
+    let decision = v(q$&number)[last]
+    if decision > half
+      let high[k] = middle
+    else
+      let low[k] = middle
+    end
+    let k = k + 1
+  end
+  let probe = probe + 1
+end
+
+* trip points and taps
+let last = length(time) - 1
+let k = 0
+while k < 15
+  let number = k + 1
+  let trip = (low[k] + high[k])/2
+  let tap = v(t$&number)[last]
+  echo "trip $&number = $&trip tap = $&tap"
+  let k = k + 1
+end
+echo "search probes = $&probes span = $&span vref = $&vref"
+.endc
+.end
