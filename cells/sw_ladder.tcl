@@ -1,6 +1,9 @@
-# generates cells/sw_ladder.sch (run from the project root: tclsh cells/sw_ladder.tcl)
+# generates cells/sw_ladder.sch, or the file named as its argument: tclsh cells/sw_ladder.tcl [output]
 
 set output [file join [file dirname [info script]] sw_ladder.sch]
+if {$argc > 0} {
+    set output [lindex $argv 0]
+}
 set unit_length 5.4
 set ladder_taps 15
 set ladder_width 30
@@ -64,47 +67,48 @@ for {set c 0} {$c <= $trim_segments} {incr c} {
 }
 
 # ladder row
+note 0 -120 "every unit is 1.41 by 5.4 um, the unit of r_ref as well, so lsb and d are resistor ratios"
 set y 0
 unit RDUMMY1 0 $y T15 T15
-note 40 [expr {$y - 10}] "dummy at the top end, tied to T15 so the end unit sees an equal neighbour and the dummy carries no current"
+note 40 [expr {$y - 10}] "dummy tied to T15 so it sits at the potential of its neighbour and carries no current"
 for {set k [expr {$ladder_taps - 1}]} {$k >= 1} {incr k -1} {
     incr y 120
     for {set u 0} {$u < $ladder_width} {incr u} {
         unit RU${k}_$u [expr {$u * 80}] $y T[expr {$k + 1}] T$k
     }
-    note [expr {$ladder_width * 80}] [expr {$y - 10}] "r_u: 30 units of 5.4 um in parallel, 50 ohm, 20 mV at 400 uA"
+    note [expr {$ladder_width * 80}] [expr {$y - 10}] "30 units in parallel make r_u 50 ohm, 20 mV at 400 uA"
 }
 incr y 120
 unit RDUMMY2 0 $y T1 T1
-note 40 [expr {$y - 10}] "dummy at the bottom end, tied to T1"
+note 40 [expr {$y - 10}] "dummy tied to T1"
 
 # trim string row
 set x0 3200
 set y 0
 unit RDUMMY3 $x0 $y S0 S0
-note [expr {$x0 + 40}] [expr {$y - 10}] "dummy at the top end, tied to S0"
+note [expr {$x0 + 40}] [expr {$y - 10}] "dummy tied to S0"
 for {set c 0} {$c < $trim_segments} {incr c} {
     incr y 120
     for {set u 0} {$u < $trim_width} {incr u} {
         unit RT${c}_$u [expr {$x0 + $u * 80}] $y S$c S[expr {$c + 1}]
     }
-    note [expr {$x0 + $trim_width * 80}] [expr {$y - 10}] "r_t: 6 units in parallel, 250 ohm, 5 mV at 20 uA"
+    note [expr {$x0 + $trim_width * 80}] [expr {$y - 10}] "6 units in parallel make r_t 250 ohm, 5 mV at 20 uA"
 }
 incr y 120
 unit RDUMMY4 $x0 $y S32 S32
-note [expr {$x0 + 40}] [expr {$y - 10}] "dummy at the bottom end, tied to S32"
+note [expr {$x0 + 40}] [expr {$y - 10}] "dummy tied to S32"
 
 # midpoint strap
 set x 4000
 emit "C {sky130_fd_pr/res_generic_m1.sym} $x 0 0 0 {name=RSTRAP W=1 L=2 model=res_generic_m1 mult=1}"
 label $x -30 S16
 label $x 30 T8
-note [expr {$x + 40}] -10 "metal 1 strap joining the trim midpoint to T8, kept as a device so S16 and T8 stay separate ports"
+note [expr {$x + 40}] -10 "metal strap from the trim midpoint to T8, a device so that S16 stays its own port"
 
 # estimated wire loads
 set x 4400
 set y 0
-note $x -80 "estimated wire loads: 20 um to each comparator (2 fF), 50 um from each trim tap to the selector (5 fF)"
+note $x -80 "estimated wire loads for 20 um to each comparator and 50 um from each trim tap to the selector"
 for {set k 1} {$k <= $ladder_taps} {incr k} {
     load CWIRE_T$k $x $y T$k 2f
     incr y 100

@@ -1,6 +1,9 @@
-# generates cells/sw_trim_select.sch (run from the project root: tclsh cells/sw_trim_select.tcl)
+# generates cells/sw_trim_select.sch, or the file named as its argument: tclsh cells/sw_trim_select.tcl [output]
 
 set output [file join [file dirname [info script]] sw_trim_select.sch]
+if {$argc > 0} {
+    set output [lindex $argv 0]
+}
 set taps 32
 set group_size 8
 set groups 4
@@ -30,10 +33,11 @@ proc note {x y text} {
 
 set geometry {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 
-# nfet: D (20,-30) G (-20,0) S (20,30) B (20,0); pfet: S (20,-30) D (20,30)
-proc mos {model name x y top gate bottom body width length} {
+# kit pin offsets, drain on top for the nfet and source on top for the pfet
+proc mos {model name x y top gate bottom body width length reason} {
     global geometry
     emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$length W=$width nf=1 mult=1 $geometry model=$model spiceprefix=X}"
+    note [expr {$x + 30}] [expr {$y + 15}] $reason
     label [expr {$x + 20}] [expr {$y - 30}] $top
     label [expr {$x - 20}] $y $gate
     label [expr {$x + 20}] [expr {$y + 30}] $bottom
@@ -41,11 +45,11 @@ proc mos {model name x y top gate bottom body width length} {
 }
 
 proc nmos {name x y drain gate source} {
-    mos nfet_01v8 $name $x $y $drain $gate $source VSS 0.42 0.15
+    mos nfet_01v8 $name $x $y $drain $gate $source VSS 0.42 0.15 "minimum, static select"
 }
 
 proc pmos {name x y source gate drain} {
-    mos pfet_01v8 $name $x $y $source $gate $drain VDD 0.42 0.15
+    mos pfet_01v8 $name $x $y $source $gate $drain VDD 0.42 0.15 "minimum, static select"
 }
 
 proc inverter {name x y input output} {
@@ -53,7 +57,7 @@ proc inverter {name x y input output} {
     nmos MN_$name $x [expr {$y + 80}] $output $input VSS
 }
 
-# nand of any width: parallel pfets, series nfets from the output down
+# parallel pfets over a series nfet stack
 proc nand {name x y inputs output} {
     set count [llength $inputs]
     for {set i 0} {$i < $count} {incr i} {
@@ -71,9 +75,9 @@ proc nand {name x y inputs output} {
     }
 }
 
-proc gate {name x y left right select select_n} {
-    mos nfet_01v8_lvt MN_$name $x $y $left $select $right VSS 3 0.15
-    mos pfet_01v8_lvt MP_$name [expr {$x + 100}] $y $left $select_n $right VDD 5 0.35
+proc transmission_gate {name x y left right select select_n} {
+    mos nfet_01v8_lvt MN_$name $x $y $left $select $right VSS 3 0.15 "with the pfet 6 kohm at ss near 0.85 V"
+    mos pfet_01v8_lvt MP_$name [expr {$x + 100}] $y $left $select_n $right VDD 5 0.35 "carries the path above 1 V at ss"
 }
 
 proc load {name x y net value} {
@@ -115,7 +119,6 @@ incr y 40
 pin iopin -600 $y pin_t8 T8
 
 # input inverters
-note 0 -100 "decoders at minimum size: the trim pins are static, so the selects have no speed to meet"
 for {set b 0} {$b < $low_bits + $high_bits} {incr b} {
     inverter TRIM$b [expr {$b * 120}] 0 TRIM$b TRIM${b}_N
 }
@@ -144,17 +147,17 @@ for {set g 0} {$g < $groups} {incr g} {
 
 # first level, tap to group node
 set y 1100
-note 0 [expr {$y - 80}] "lvt gates 3/0.15 and 5/0.35: 6 kohm a gate at ss, -40 C, 1.62 V near a 0.85 V tap, so two in series stay under 20 kohm"
+note 0 [expr {$y - 80}] "two gates in series stay under 20 kohm at ss, 1.62 V, -40 C, and plain devices would be off at a 0.9 V tap"
 for {set c 0} {$c < $taps} {incr c} {
     set g [expr {$c / $group_size}]
     set j [expr {$c % $group_size}]
-    gate TAP$c [expr {$j * 300}] [expr {$y + $g * 120}] S$c GROUP$g SEL_LOW$j SEL_LOW${j}_N
+    transmission_gate TAP$c [expr {$j * 300}] [expr {$y + $g * 120}] S$c GROUP$g SEL_LOW$j SEL_LOW${j}_N
 }
 
 # second level, group node to SENSE
 set y [expr {$y + $groups * 120 + 80}]
 for {set g 0} {$g < $groups} {incr g} {
-    gate GROUP$g [expr {$g * 300}] $y GROUP$g SENSE SEL_HIGH$g SEL_HIGH${g}_N
+    transmission_gate GROUP$g [expr {$g * 300}] $y GROUP$g SENSE SEL_HIGH$g SEL_HIGH${g}_N
 }
 
 # feedback capacitor
@@ -162,12 +165,12 @@ set x 1400
 emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=CBP model=cap_mim_m3_1 W=27.2 L=27.2 MF=1 spiceprefix=X}"
 label $x [expr {$y - 30}] SENSE
 label $x [expr {$y + 30}] T8
-note [expr {$x + 40}] [expr {$y - 10}] "c_bp 1.5 pF at 2 fF/um2: AC feedback from T8 so the gate resistance stays out of the loop, bottom plate on the driven T8"
+note [expr {$x + 40}] [expr {$y - 10}] "27.2 um square for 1.5 pF, bottom plate on the driven T8"
 
 # estimated wire loads
 set x 4000
 set y 300
-note $x [expr {$y - 80}] "estimated wire loads: 40 um for each low select across the four groups, 20 um for the rest, 50 um of SENSE to the buffer"
+note $x [expr {$y - 80}] "estimated wire loads for 40 um of each low select, 20 um of the other nets and 50 um of SENSE"
 set index 0
 for {set j 0} {$j < $group_size} {incr j} {
     foreach net [list SEL_LOW$j SEL_LOW${j}_N] {
