@@ -14,7 +14,10 @@ alogic [dt15 dt14 dt13 dt12 dt11 dt10 dt9 dt8 dt7 dt6 dt5 dt4 dt3 dt2 dt1 drst_n
 + [dcode3 dcode2 dcode1 dcode0] sw_encoder_logic
 
 * clock to output of the register, which the zero-delay logic leaves out
-adelay [dcode0 dcode1 dcode2 dcode3] [dq0 dq1 dq2 dq3] sw_encoder_clock_to_q
+adelay0 dcode0 dq0 sw_encoder_clock_to_q
+adelay1 dcode1 dq1 sw_encoder_clock_to_q
+adelay2 dcode2 dq2 sw_encoder_clock_to_q
+adelay3 dcode3 dq3 sw_encoder_clock_to_q
 .model sw_encoder_clock_to_q d_buffer rise_delay=350p fall_delay=350p
 
 * output bridges into the pin load
