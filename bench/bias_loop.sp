@@ -51,6 +51,7 @@ let pm = 180 + phase_ugf
 let ugf_mhz = ugf / 1e6
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm"
+rusage all
 .endc
 
 .end

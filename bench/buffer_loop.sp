@@ -46,5 +46,6 @@ let ugf = unity/1e6
 echo "pm_deg = $&pm"
 echo "ugf_mhz = $&ugf"
 echo "dc_loop_gain_db = $&dc_gain"
+rusage all
 .endc
 .end

@@ -30,9 +30,10 @@ cdout3 dout3 0 20f
 .control
 set num_threads=1
 save i(vdd) v(dout0) v(dout3)
-tran 0.05n 3u 0 0.5n
+tran 0.05n 3u 0 1n
 meas tran supply avg i(vdd) from=1u to=3u
 let total = -supply*vdd*1000
 echo "total_mw = $&total"
+rusage all
 .endc
 .end

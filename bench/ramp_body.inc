@@ -21,6 +21,7 @@
 .csparam settle_edges={settle_edges}
 .csparam hold_edges={hold_edges}
 .csparam ramp_end={ramp_end}
+.csparam ramp_start={ramp_start}
 .csparam stop_time={stop_time}
 .csparam vdd={vdd}
 .csparam ramp_low={ramp_low}
@@ -68,10 +69,12 @@ save v(vsource) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.q1) v(xdut.q15
 
 * ramp
 stop when time > $&ramp_end
-tran 0.05n $&stop_time
+tran 0.05n $&stop_time 0 1n
 let half = vdd/2
 
 * outer transitions from the ramp, as source voltages at the sampling edge
+let rise15 = ramp_end
+let rise1 = ramp_start
 meas tran rise15 when v(xdut.q15)=$&half rise=1
 meas tran rise1 when v(xdut.q1)=$&half rise=1
 let edge15 = t0 + floor((rise15 - t0)/period)*period
@@ -119,25 +122,50 @@ resume
 meas tran clock_period trig v(clk) val=$&half rise=10 targ v(clk) val=$&half rise=11
 let rate = 1e-6/clock_period
 echo "rate_msps = $&rate"
+* closest approach of any VX to a rail
 let margin = vdd
-let k = 1
-while k <= 15
-  let vx = v(xdut.xcore.xarray.xc$&k.vx)
-  let low = vecmin(vx)
-  let high = vdd - vecmax(vx)
-  if low < margin
-    let margin = low
-  end
-  if high < margin
-    let margin = high
-  end
-  let k = k + 1
-end
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc1.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc1.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc2.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc2.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc3.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc3.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc4.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc4.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc5.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc5.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc6.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc6.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc7.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc7.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc8.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc8.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc9.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc9.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc10.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc10.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc11.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc11.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc12.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc12.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc13.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc13.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc14.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc14.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc15.vx)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc15.vx)))
 echo "vx_margin_v = $&margin"
 
 let ramp_first = settle_edges
 let ramp_last = settle_edges + ramp_edges
 wrdata ramp_wave.txt v(vsource) v(dout0) v(dout1) v(dout2) v(dout3)
-wrdata ramp_steps.txt step_time expected
+let j = 0
+while j < 6
+  let when = step_time[j]
+  let code = expected[j]
+  echo "step $&j time = $&when expected = $&code"
+  let j = j + 1
+end
 echo "schedule t0 = $&t0 period = $&period ramp_first = $&ramp_first ramp_last = $&ramp_last vdd = $&vdd"
+rusage all
 .endc

@@ -1,6 +1,7 @@
 """Ramp testbench figures: bad_codes on the slow ramp and latency_cycles on the steps."""
 
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -8,9 +9,25 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, codes_at, column, latency, ramp_faults, read_fields, read_table
 
 
+def read_steps(log_path):
+    """Step times and expected codes from the 'step N time = T expected = C' lines of the log."""
+    try:
+        with open(log_path) as handle:
+            found = re.findall(r"^step (\d+) time = (\S+) expected = (\S+)", handle.read(), re.MULTILINE)
+    except OSError as error:
+        raise MeasureError(f"cannot read {log_path}: {error}") from error
+    if not found:
+        raise MeasureError(f"{log_path} has no step lines")
+    try:
+        rows = sorted((int(index), float(when), float(code)) for index, when, code in found)
+    except ValueError as error:
+        raise MeasureError(f"unparsed step line in {log_path}") from error
+    return [when for _, when, _ in rows], [code for _, _, code in rows]
+
+
 def main(folder):
     wave = read_table(os.path.join(folder, "ramp_wave.txt"))
-    steps = read_table(os.path.join(folder, "ramp_steps.txt"))
+    steps = read_steps(os.path.join(folder, "run.log"))
     schedule = read_fields(os.path.join(folder, "run.log"), "schedule")
     for name in ("t0", "period", "ramp_first", "ramp_last", "vdd"):
         if name not in schedule:
@@ -34,8 +51,7 @@ def main(folder):
     print(f"bad_codes = {sum(faults.values())}")
 
     # steps, each 1 ns after a rising edge and held until the next step
-    step_times = column(steps, "step_time")
-    expected = column(steps, "expected")
+    step_times, expected = steps
     worst = 0
     for index, (when, code) in enumerate(zip(step_times, expected)):
         if code < 0:

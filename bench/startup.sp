@@ -77,5 +77,6 @@ while case < 5
   let case = case + 1
 end
 echo "settle_us = $&worst"
+rusage all
 .endc
 .end

@@ -102,7 +102,7 @@ end
 let half = vdd/2
 let when = t0 + settle_edges*period + 10n
 stop when time > $&when
-tran 0.05n $&stop_time 0 0.5n
+tran 0.05n $&stop_time 0 1n
 
 let probe = 0
 while probe < probes
@@ -133,16 +133,17 @@ while probe < probes
   let probe = probe + 1
 end
 
-* trip points and taps
-let last = length(time) - 1
+* trip points, and taps averaged over the last cycle
+let from = when - period
 let k = 0
 while k < 15
   let number = k + 1
   let trip = (low[k] + high[k])/2
-  let tap = v(t$&number)[last]
+  meas tran tap avg v(t$&number) from=$&from to=$&when
   echo "trip $&number = $&trip tap = $&tap"
   let k = k + 1
 end
 echo "search probes = $&probes span = $&span vref = $&vref"
+rusage all
 .endc
 .end

@@ -42,7 +42,7 @@ cdout3 dout3 0 20f
 .control
 set num_threads=1
 save v(xdut.xcore.t8)
-tran 0.05n $&stop_time 0 0.5n
+tran 0.05n $&stop_time 0 1n
 
 * centre averaged over the last cycle of each code
 let centre = vector(32)
@@ -91,5 +91,6 @@ echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"
 echo "reach_down_mv = $&reach_down"
 echo "reach_up_mv = $&reach_up"
+rusage all
 .endc
 .end

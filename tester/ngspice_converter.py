@@ -110,7 +110,7 @@ class NgspiceConverter:
         if self.running:
             lines.append("resume")
         else:
-            lines.append("tran 0.05n 1m 0 0.5n")
+            lines.append("tran 0.05n 1m 0 1n")
         text = self.command(*lines)
         if not self.running:
             match = re.search(r"TEMP = (\S+)", text)

@@ -18,10 +18,28 @@ class TrimError(Exception):
     pass
 
 
-def find_transition(converter, low, high, resolution=0.25e-3, code=CENTRE_CODE):
-    """Binary search for the input at which the output reaches code, within [low, high]."""
+def find_transition(converter, low, high, resolution=0.25e-3, code=CENTRE_CODE, widen=4):
+    """Binary search for the input at which the output reaches code, starting in [low, high].
+
+    A search that ends at an edge of its range has not bracketed the transition, so the
+    range is moved outward by its own width and searched again, at most widen times.
+    """
     if not high > low:
         raise TrimError(f"empty search range {low} to {high}")
+    width = high - low
+    found = _bisect(converter, low, high, resolution, code)
+    for _ in range(widen):
+        if found - low < resolution:
+            low, high = low - width, low + resolution
+        elif high - found < resolution:
+            low, high = high - resolution, high + width
+        else:
+            return found
+        found = _bisect(converter, low, high, resolution, code)
+    raise TrimError(f"no transition to code {code} found near {found:.4f} V")
+
+
+def _bisect(converter, low, high, resolution, code):
     while high - low > resolution:
         middle = 0.5 * (low + high)
         result = converter.code_at(middle)
@@ -73,7 +91,7 @@ def trim(converter, vref, step, span=32e-3, settle_cycles=8, resolution=0.25e-3)
     return kept, untrimmed, found
 
 
-def hold_errors(converter, vref, kept_transition, settings, span=16e-3, resolution=0.25e-3):
+def hold_errors(converter, vref, kept_transition, settings, span=8e-3, resolution=0.25e-3):
     """Transition error from vref at each (vdd, temp) setting, with the trim kept."""
     errors = {}
     for vdd, temp in settings:

@@ -115,12 +115,10 @@ def write_ramp_run(folder, codes, steps, period=40e-9, t0=20e-9, ramp_first=2):
         for index, when in enumerate(time):
             levels = " ".join(f"{bit[index]:.3f}" for bit in bits)
             handle.write(f"{when:.6e} 0.9 {levels}\n")
-    with open(os.path.join(folder, "ramp_steps.txt"), "w") as handle:
-        handle.write("time step_time expected\n")
-        for index, (edge, code) in enumerate(steps):
-            handle.write(f"0 {t0 + edge * period + 1e-9:.6e} {code}\n")
     ramp_last = ramp_first + 32
     with open(os.path.join(folder, "run.log"), "w") as handle:
+        for index, (edge, code) in enumerate(steps):
+            handle.write(f"step {index} time = {t0 + edge * period + 1e-9:.6e} expected = {code}\n")
         handle.write(f"schedule t0 = {t0} period = {period} ramp_first = {ramp_first} "
                      f"ramp_last = {ramp_last} vdd = 1.8\n")
 

@@ -98,6 +98,20 @@ def test_hold_errors_each_setting():
     assert errors[(1.98, 125)] == pytest.approx(-3e-3, abs=0.13e-3)
 
 
+def test_search_outside_its_range_moves_the_range():
+    converter = LinearConverter(-45e-3)
+    found = trim.find_transition(converter, VREF - 16e-3, VREF + 16e-3)
+    assert found == pytest.approx(VREF - 45e-3, abs=0.13e-3)
+    converter = LinearConverter(50e-3)
+    found = trim.find_transition(converter, VREF - 16e-3, VREF + 16e-3)
+    assert found == pytest.approx(VREF + 50e-3, abs=0.13e-3)
+
+
+def test_search_gives_up_far_from_its_range():
+    with pytest.raises(trim.TrimError):
+        trim.find_transition(LinearConverter(0.5), VREF - 16e-3, VREF + 16e-3, widen=2)
+
+
 def test_unknown_code_fails():
     class Dead(LinearConverter):
         def code_at(self, vin):
