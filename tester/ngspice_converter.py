@@ -123,14 +123,13 @@ class NgspiceConverter:
         half = 0.5 * self.vdd
         text = self.command(
             "let last = length(time) - 1",
-            "let levels = vector(4)",
-            "let levels[0] = v(dout0)[last]",
-            "let levels[1] = v(dout1)[last]",
-            "let levels[2] = v(dout2)[last]",
-            "let levels[3] = v(dout3)[last]",
-            'echo "@levels $&levels"',
+            "let bit0 = v(dout0)[last]",
+            "let bit1 = v(dout1)[last]",
+            "let bit2 = v(dout2)[last]",
+            "let bit3 = v(dout3)[last]",
+            'echo "@levels $&bit0 $&bit1 $&bit2 $&bit3"',
         )
-        match = re.search(r"@levels\s+(.*)", text)
+        match = re.search(r"^@levels\s+(.*)$", text, re.MULTILINE)
         if not match:
             raise SimulationError("no output levels read")
         try:

@@ -5,6 +5,7 @@ Trims at 1.8 V and 27 C at the corner's process and mismatch sample, then holds 
 """
 
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -45,6 +46,8 @@ def main():
         print(f"session_cycles = {converter.cycles}")
     finally:
         converter.close()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"session_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 
 if __name__ == "__main__":
