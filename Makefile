@@ -29,6 +29,8 @@ cells/sw_ladder.sch: cells/sw_ladder.tcl
 	tclsh $< $@
 cells/sw_trim_select.sch: cells/sw_trim_select.tcl
 	tclsh $< $@
+cells/sw_comparator.sch: cells/sw_comparator.tcl
+	tclsh $< $@
 
 # encoder for d_cosim; vlnggen takes only .v names, so the sources are copied as such
 $(COSIM): rtl/sw_encoder.sv rtl/sw_encoder_cosim.sv

@@ -2,12 +2,13 @@
 .include ../netlist/sw_reference.spice
 
 .param period=40n t0=20n
-.param settle_edges=15 probes=12 span=32m
-.param stop_time={t0 + (settle_edges + probes + 1)*period}
+.param settle_edges=15 probes=12 probe_edges=4 span=32m
+.param stop_time={t0 + (settle_edges + probes*probe_edges + 1)*period}
 .csparam period={period}
 .csparam t0={t0}
 .csparam settle_edges={settle_edges}
 .csparam probes={probes}
+.csparam probe_edges={probe_edges}
 .csparam span={span}
 .csparam stop_time={stop_time}
 .csparam vdd={vdd}
@@ -90,7 +91,7 @@ set num_threads=1
 save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
-* each probe is applied 10 ns after an edge and read 10 ns after the next
+* each probe is applied 10 ns after an edge and read 10 ns after the fourth edge, past the comparator latency
 let low = vector(15)
 let high = vector(15)
 let k = 0
@@ -113,7 +114,7 @@ while probe < probes
     alter vin$&number dc = $&middle
     let k = k + 1
   end
-  let when = when + period
+  let when = when + probe_edges*period
   delete all
   stop when time > $&when
   resume
