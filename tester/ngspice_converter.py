@@ -43,9 +43,11 @@ class SimulationError(Exception):
 class NgspiceConverter:
     """Whole converter at one process corner and mismatch sample; supply and temperature can move.
 
-    Each probe applies VIN 10 ns after a rising edge, lets the next edge sample it and reads
-    DOUT 10 ns after the edge after that, so a probe costs two clock cycles.
+    Each probe applies VIN 10 ns after a rising edge and reads DOUT 10 ns after the fourth
+    edge, because a comparator near balance can take up to three cycles to resolve.
     """
+
+    probe_cycles = 4
 
     def __init__(self, folder, header, netlist, vdd, temp, period=40e-9, log_name="session.log"):
         self.folder = folder
@@ -156,7 +158,7 @@ class NgspiceConverter:
 
     def code_at(self, vin):
         self.command(f"alter vinput dc = {vin:.7f}")
-        self.advance(2)
+        self.advance(self.probe_cycles)
         return self.read_code()
 
     def conditions(self, vdd, temp):

@@ -1,0 +1,122 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+import measure  # noqa: E402
+import thresholds_post  # noqa: E402
+
+
+def ideal_taps(vref=0.9):
+    return [vref + (number - 8) * 20e-3 for number in range(1, 16)]
+
+
+def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=()):
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        for number, (trip, tap) in enumerate(zip(trips, taps), start=1):
+            if number not in skip:
+                handle.write(f"trip {number} = {trip:.7e} tap = {tap:.7e}\n")
+        handle.write(f"search probes = 12 span = {span} vref = {vref}\n")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and " " not in name:
+            found[name] = float(value)
+    return found
+
+
+def run_post(folder, capsys):
+    thresholds_post.main(str(folder))
+    return figures(capsys.readouterr().out)
+
+
+def test_offset_is_trip_minus_own_tap(tmp_path, capsys):
+    taps = ideal_taps()
+    taps[7] += 1.0e-3
+    trips = list(taps)
+    trips[7] += 3.0e-3
+    write_log(tmp_path, trips, taps)
+    assert run_post(tmp_path, capsys)["offset_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_offset_sign_follows_the_trip(tmp_path, capsys):
+    taps = ideal_taps()
+    trips = list(taps)
+    trips[7] -= 2.5e-3
+    write_log(tmp_path, trips, taps)
+    assert run_post(tmp_path, capsys)["offset_mv"] == pytest.approx(-2.5, abs=1e-3)
+
+
+def test_wide_code_gives_known_dnl(tmp_path, capsys):
+    # code 5 one LSB wider: every later transition moves up 20 mV, so the average LSB is 300/14 mV
+    trips = ideal_taps()
+    for index in range(5, 15):
+        trips[index] += 20e-3
+    write_log(tmp_path, trips, ideal_taps())
+    values = run_post(tmp_path, capsys)
+    assert values["dnl_lsb"] == pytest.approx(40 / (300 / 14) - 1, abs=1e-3)
+    assert values["missing_codes"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(4e-3, -6e-3), (-6e-3, 4e-3)])
+def test_worst_dnl_and_window_error_in_both_orders(tmp_path, capsys, first, second):
+    # comparators 4 and 11 moved by unequal amounts, in either order
+    trips = ideal_taps()
+    trips[3] += first
+    trips[10] += second
+    write_log(tmp_path, trips, ideal_taps())
+    values = run_post(tmp_path, capsys)
+    assert values["window_error_lsb"] == pytest.approx(0.3, abs=1e-4)
+    assert values["dnl_lsb"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_window_error_is_against_vref(tmp_path, capsys):
+    # the whole window 5 mV high, with taps that follow it
+    shifted = [tap + 5e-3 for tap in ideal_taps()]
+    write_log(tmp_path, shifted, shifted)
+    values = run_post(tmp_path, capsys)
+    assert values["window_error_lsb"] == pytest.approx(0.25, abs=1e-4)
+    assert values["offset_mv"] == pytest.approx(0.0, abs=1e-4)
+    assert values["dnl_lsb"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_swapped_transitions_count_a_missing_code(tmp_path, capsys):
+    trips = ideal_taps()
+    trips[5], trips[6] = trips[6] + 1e-3, trips[5]
+    write_log(tmp_path, trips, ideal_taps())
+    assert run_post(tmp_path, capsys)["missing_codes"] == 1
+
+
+def test_trip_at_the_edge_of_the_search_fails(tmp_path):
+    trips = ideal_taps()
+    trips[14] += 32e-3
+    write_log(tmp_path, trips, ideal_taps())
+    with pytest.raises(measure.MeasureError, match="outside the search range"):
+        thresholds_post.main(str(tmp_path))
+
+
+def test_missing_comparator_fails(tmp_path):
+    write_log(tmp_path, ideal_taps(), ideal_taps(), skip=(9,))
+    with pytest.raises(measure.MeasureError, match=r"\[9\]"):
+        thresholds_post.main(str(tmp_path))
+
+
+def test_garbled_trip_fails(tmp_path):
+    with open(os.path.join(CASES, "thresholds_garbled.log")) as source:
+        text = source.read()
+    with open(os.path.join(str(tmp_path), "run.log"), "w") as handle:
+        handle.write(text)
+    with pytest.raises(measure.MeasureError, match="unparsed trip line for comparator 3"):
+        thresholds_post.main(str(tmp_path))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="cannot read"):
+        thresholds_post.main(str(tmp_path))
