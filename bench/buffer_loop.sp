@@ -8,7 +8,8 @@
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
 rvref vref_source vref 10k
-vinput vin 0 dc {vref}
+* input above the window, where no comparator hunts
+vinput vin 0 dc {vref + 0.3}
 vclock clk 0 dc 0
 vtrim0 trim0 0 {vdd*(floor(trim/1) - 2*floor(trim/2))}
 vtrim1 trim1 0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
@@ -27,6 +28,9 @@ iinject 0 t8 dc 0 ac 0
 
 .control
 set num_threads=1
+* operating point by 3 us of transient from the reference's node sets, which are its solution at
+* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+optran 0 0 0 10n 3u 0
 save v(drive) v(t8) i(vinject)
 ac dec 40 10 1g
 let tv = -v(drive)/v(t8)

@@ -29,6 +29,9 @@ cdout3 dout3 0 20f
 
 .control
 set num_threads=1
+* operating point by 3 us of transient from the reference's node sets, which are its solution at
+* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+optran 0 0 0 10n 3u 0
 save i(vdd) v(dout0) v(dout3)
 tran 0.05n 3u 0 1n
 meas tran supply avg i(vdd) from=1u to=3u

@@ -58,6 +58,9 @@ cdout3 dout3 0 20f
 
 .control
 set num_threads=1
+* operating point by 3 us of transient from the reference's node sets, which are its solution at
+* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+optran 0 0 0 10n 3u 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.q1) v(xdut.q15)

@@ -2,7 +2,7 @@
 .include ../netlist/sw_reference.spice
 
 .param period=40n t0=20n
-.param settle_edges=15 probes=12 probe_edges=4 span=32m
+.param settle_edges=10 probes=8 probe_edges=4 span=32m
 .param stop_time={t0 + (settle_edges + probes*probe_edges + 1)*period}
 .csparam period={period}
 .csparam t0={t0}
@@ -23,23 +23,24 @@ rclock clock_source clk 100
 * untrimmed, TRIM = 16
 xreference vref 0 0 0 0 vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t8 vdd 0 sw_reference
 
-* comparators, each on its own source through 20 ohm
+* comparators, each on its own source through 20 ohm, parked 100 mV below its tap until the
+* first probe, where no comparator hunts and the operating point is cheap
 xclock clk 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
-vin1 s1 0 dc {vref - 7*20m}
-vin2 s2 0 dc {vref - 6*20m}
-vin3 s3 0 dc {vref - 5*20m}
-vin4 s4 0 dc {vref - 4*20m}
-vin5 s5 0 dc {vref - 3*20m}
-vin6 s6 0 dc {vref - 2*20m}
-vin7 s7 0 dc {vref - 20m}
-vin8 s8 0 dc {vref}
-vin9 s9 0 dc {vref + 20m}
-vin10 s10 0 dc {vref + 2*20m}
-vin11 s11 0 dc {vref + 3*20m}
-vin12 s12 0 dc {vref + 4*20m}
-vin13 s13 0 dc {vref + 5*20m}
-vin14 s14 0 dc {vref + 6*20m}
-vin15 s15 0 dc {vref + 7*20m}
+vin1 s1 0 dc {vref - 7*20m - 0.1}
+vin2 s2 0 dc {vref - 6*20m - 0.1}
+vin3 s3 0 dc {vref - 5*20m - 0.1}
+vin4 s4 0 dc {vref - 4*20m - 0.1}
+vin5 s5 0 dc {vref - 3*20m - 0.1}
+vin6 s6 0 dc {vref - 2*20m - 0.1}
+vin7 s7 0 dc {vref - 20m - 0.1}
+vin8 s8 0 dc {vref - 0.1}
+vin9 s9 0 dc {vref + 20m - 0.1}
+vin10 s10 0 dc {vref + 2*20m - 0.1}
+vin11 s11 0 dc {vref + 3*20m - 0.1}
+vin12 s12 0 dc {vref + 4*20m - 0.1}
+vin13 s13 0 dc {vref + 5*20m - 0.1}
+vin14 s14 0 dc {vref + 6*20m - 0.1}
+vin15 s15 0 dc {vref + 7*20m - 0.1}
 rin1 s1 in1 20
 rin2 s2 in2 20
 rin3 s3 in3 20
@@ -88,7 +89,11 @@ cq15 q15 0 5f
 
 .control
 set num_threads=1
-save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* operating point by 3 us of transient from the reference's node sets, which are its solution at
+* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+optran 0 0 0 10n 3u 0
+save i(vin1) i(vin2) i(vin3) i(vin4) i(vin5) i(vin6) i(vin7) i(vin8) i(vin9) i(vin10) i(vin11)
++ i(vin12) i(vin13) i(vin14) i(vin15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
 * each probe is applied 10 ns after an edge and read 10 ns after the fourth edge, past the comparator latency
@@ -134,8 +139,8 @@ while probe < probes
   let probe = probe + 1
 end
 
-* trip points, and taps averaged over the last cycle
-let from = when - period
+* trip points, and taps averaged over the last probe, since hunting comparators ripple the ladder
+let from = when - probe_edges*period
 let k = 0
 while k < 15
   let number = k + 1
@@ -145,6 +150,24 @@ while k < 15
   let k = k + 1
 end
 echo "search probes = $&probes span = $&span vref = $&vref"
+
+* input current of each comparator near balance, which is also what it draws from its tap
+let largest = 0
+let total = 0
+let k = 0
+while k < 15
+  let number = k + 1
+  meas tran drawn avg i(vin$&number) from=$&from to=$&when
+  let total = total - drawn
+  if abs(drawn) > largest
+    let largest = abs(drawn)
+  end
+  let k = k + 1
+end
+let largest = largest*1e6
+let total = total*1e6
+echo "input_current_ua = $&largest"
+echo "input_current_sum_ua = $&total"
 rusage all
 .endc
 .end

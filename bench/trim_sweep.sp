@@ -7,7 +7,7 @@
 .model sw_encoder_logic d_cosim simulation="$ROOT/build/cosim/sw_encoder_cosim.so"
 
 * codes count up from 0, each held for dwell clock cycles after settle_edges at code 0
-.param period=40n t0=20n settle_edges=10 dwell=3
+.param period=40n t0=20n settle_edges=10 dwell=6
 .param start={t0 + settle_edges*period}
 .param slot={dwell*period}
 .param stop_time={start + 32*slot}
@@ -19,7 +19,8 @@
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
 rvref vref_source vref 10k
-vinput vsource 0 dc {vref}
+* input above the window at every code, where no comparator hunts
+vinput vsource 0 dc {vref + 0.3}
 rsource vsource vin 20
 csource vin 0 2p
 vclock clock_source 0 pulse(0 {vdd} {t0 - 0.1n} 0.2n 0.2n {0.5*period - 0.2n} {period})
@@ -41,6 +42,9 @@ cdout3 dout3 0 20f
 
 .control
 set num_threads=1
+* operating point by 3 us of transient from the reference's node sets, which are its solution at
+* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+optran 0 0 0 10n 3u 0
 save v(xdut.xcore.t8)
 tran 0.05n $&stop_time 0 1n
 

@@ -6,7 +6,7 @@ set sizes {
     feedback_length 150.8
     feedback_cap 15
     miller_cap 14
-    limit_length 2
+    limit_length 6
     limit_ratio 2.5
     first_n_width 2
     first_n_length 10

@@ -37,4 +37,15 @@ ct15 T15 VSS 6f
 cvref VREF VSS 20f
 csense SENSE VSS 10f
 cdrive DRIVE VSS 5f
+
+* starting point for the operating point, from the reference's own solution at tt; with the array
+* attached, Newton iteration and gmin stepping do not converge, and the transient operating point
+* needs these bias and op-amp nodes to start near their solution
+.nodeset v(T1)=0.757 v(T2)=0.777 v(T3)=0.798 v(T4)=0.818 v(T5)=0.838 v(T6)=0.858
+.nodeset v(T7)=0.879 v(T8)=0.899 v(T9)=0.919 v(T10)=0.939 v(T11)=0.959 v(T12)=0.979
+.nodeset v(T13)=0.998 v(T14)=1.018 v(T15)=1.038 v(NB)=0.700 v(NBA)=0.640 v(PB)=0.618
+.nodeset v(SENSE)=0.899 v(VR)=0.901 v(xbias.filter1)=0.618 v(xbias.filter2)=0.618 v(xbias.filter3)=0.618 v(xbias.pb_filtered)=0.618
+.nodeset v(xbias.ref_top)=0.901 v(xbias.sense1)=0.901 v(xbias.sense2)=0.901 v(xbias.sense3)=0.901 v(xbias.start_gate)=0.028 v(xbuffer.miller)=1.063
+.nodeset v(xbuffer.mirror)=1.137 v(xbuffer.stage1)=1.063 v(xbuffer.tail)=0.361 v(xvtoi.miller)=1.087 v(xvtoi.mirror)=1.136 v(xvtoi.stage1)=1.087
+.nodeset v(xvtoi.tail)=0.362
 .ends sw_reference

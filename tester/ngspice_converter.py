@@ -16,7 +16,7 @@ DECK = """* speedwindow in an interactive trim session
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
 rvref vref_source vref 10k
-vinput vsource 0 dc {{vref}}
+vinput vsource 0 dc {{vref + 0.3}}
 rsource vsource vin 20
 csource vin 0 2p
 vclock clock_source 0 pulse(0 {{vdd}} {{t0 - 0.1n}} 0.2n 0.2n {{0.5*period - 0.2n}} {{period}})
@@ -49,13 +49,14 @@ class NgspiceConverter:
 
     probe_cycles = 4
 
-    def __init__(self, folder, header, netlist, vdd, temp, period=40e-9, log_name="session.log"):
+    def __init__(self, folder, header, netlist, vdd, temp, vin, period=40e-9, log_name="session.log"):
         self.folder = folder
         self.period = period
         self.t0 = 20e-9
         self.vdd = vdd
         self.temp = temp
         self.trim_code = 16
+        self.vin = vin
         self.cycles = 0
         deck = os.path.join(folder, "session.sp")
         with open(header) as handle:
@@ -70,7 +71,8 @@ class NgspiceConverter:
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marker = 0
-        self.command("set num_threads=1", "save v(dout0) v(dout1) v(dout2) v(dout3)")
+        # operating point by transient, as in the benches
+        self.command("set num_threads=1", "optran 0 0 0 10n 3u 0", "save v(dout0) v(dout1) v(dout2) v(dout3)")
         self.start()
 
     def command(self, *lines):
@@ -101,11 +103,18 @@ class NgspiceConverter:
         return self.t0 + index * self.period
 
     def start(self):
-        """A new transient from the operating point at the present supply and temperature."""
+        """A new transient from the operating point at the present supply and temperature.
+
+        The operating point is found with VIN parked 300 mV above the window, where no comparator
+        hunts, which makes the transient operating point cheap. VIN then moves to its resting
+        level for four cycles, the latency of a full-window step.
+        """
         self.edge_index = 0
         self.running = False
         self.command(f"option temp={self.temp}")
         self.run_to(self.edge(2) + 10e-9)
+        self.command(f"alter vinput dc = {self.vin:.7f}")
+        self.advance(4)
 
     def run_to(self, when):
         lines = ["delete all", f"stop when time > {when:.6e}"]
@@ -157,6 +166,7 @@ class NgspiceConverter:
         self.advance(cycles)
 
     def code_at(self, vin):
+        self.vin = vin
         self.command(f"alter vinput dc = {vin:.7f}")
         self.advance(self.probe_cycles)
         return self.read_code()
@@ -164,10 +174,10 @@ class NgspiceConverter:
     def conditions(self, vdd, temp):
         self.vdd = vdd
         self.temp = temp
-        self.command("destroy all", f"alterparam vdd={vdd}", "reset")
-        self.start()
+        # trim before the operating point, because the buffer takes microseconds to move the ladder
+        self.command("destroy all", f"alterparam vdd={vdd}", "reset", "optran 0 0 0 10n 3u 0")
         self.set_trim(self.trim_code)
-        self.advance(6)
+        self.start()
 
     def close(self):
         try:

@@ -15,6 +15,12 @@ from ngspice_converter import NgspiceConverter, SimulationError  # noqa: E402
 
 LSB = 20e-3
 STEP = 5.0e-3
+# the comparator hunts over about 1 mV near balance, so finer steps buy nothing
+RESOLUTION = 1.0e-3
+# the holds only report an error against a 10 mV limit, so they search a wider range more coarsely
+HOLD_SPAN = 8.0e-3
+HOLD_RESOLUTION = 2.0e-3
+TRIM_SPAN = 16.0e-3
 TRIM_SETTING = (1.8, 27.0)
 HOLD_SETTINGS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 
@@ -30,13 +36,14 @@ def main():
     folder = environment("SIGNOFF_DIR")
     vref = float(environment("SIGNOFF_VREF"))
     converter = NgspiceConverter(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
-                                 vdd=TRIM_SETTING[0], temp=TRIM_SETTING[1])
+                                 vdd=TRIM_SETTING[0], temp=TRIM_SETTING[1], vin=vref)
     try:
-        kept, untrimmed, found = trim.trim(converter, vref, STEP)
+        kept, untrimmed, found = trim.trim(converter, vref, STEP, span=TRIM_SPAN, resolution=RESOLUTION)
         for code in sorted(found):
             print(f"trim {code}: transition {found[code] * 1e3:.2f} mV")
         print(f"kept code = {kept}")
-        errors = trim.hold_errors(converter, vref, found[kept], HOLD_SETTINGS)
+        errors = trim.hold_errors(converter, vref, found[kept], HOLD_SETTINGS, span=HOLD_SPAN,
+                                   resolution=HOLD_RESOLUTION)
         for (vdd, temp), error in errors.items():
             print(f"at {vdd} V, {temp:g} C: error {error * 1e3:.2f} mV")
         worst = max(abs(error) for error in errors.values())

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan, and a second reading of the revised plan followed. Each finding below is a failing case worked through the plan, with its severity, the fix that went into the design or the reason for none, and the bench or run that covers it. Figures quoted here come from the runs named in the text. Cases that have not been shown to hold yet are listed in signoff/pending as well.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - An nfet pass device under VREF in the V-to-I converter needs a gate near 1.7 V at tt and ss, so I_REF collapses.
+     - blocks every row
+     - pfet_01v8 pass device from VDD into R_REF, with the op-amp inputs swapped and the pass gate on the pfet mirror rail. The bias loop bench includes the pass device as a second gain stage.
+     - bias_loop and startup at every corner; the bias operating point at ss below
+   * - R2
+     - With pfet_01v8 inverters the inverter threshold VM falls to 0.56 V at ss, so VX would have to go below ground and comparators 5 to 15 never report an input above their tap.
+     - blocks ramp, dnl, missing_codes
+     - pfet_01v8_lvt in the four first inverters, with a summing ratio near 0.6.
+     - ramp at ss and ff, which prints vx_margin_v, the closest approach of any VX to a rail
+   * - R3
+     - Regular-threshold transmission gates at a 0.9 V tap are nearly off at ss, which puts megohms in the buffer's sense path and a feedback pole below 1 MHz.
+     - blocks buffer_phase_margin
+     - lvt transmission gates, at most two in series with decoded selects, and AC feedback from T(8) through C_BP so the selector carries DC only.
+     - buffer_loop at every corner with TRIM = 0, the selector's longest path; trim_sweep
+   * - R4
+     - A summing-node time constant of 9 to 23 ns with 300 kohm networks, against a 5 ns budget.
+     - degrades every timing margin
+     - R_IN of about 28 kohm and R_FB of about 34 kohm (res_high_po, 1.41 um wide), I_LAD raised to 400 uA so that tap currents cost little DNL, VIN taken through 20 ohm.
+     - ramp, thresholds and power; the table of time constant and currents below
+   * - R5
+     - The start-up figure watched only the span T(15) - T(1), which stays correct while T(8) is stuck at a rail.
+     - a broken part passes
+     - Settled means T(8) within 5 mV of VREF and the span within 5% of 280 mV, over supply ramps of 1 us, 10 us and 1 ms, without CLK, and also with VREF arriving 5 us late and with VREF dipping to 0 V.
+     - startup at every corner; the planted fault tests/faults/floor_gate_to_vdd.patch
+   * - R6
+     - A trim search that reads only the sign at VIN = VREF ends up to one trim step from centre, and a probe one clock after a TRIM change sees T(8) still moving.
+     - blocks centre_error_trimmed
+     - The procedure finds the transition at both trim codes that bracket VREF and keeps the nearer, and waits after every TRIM change.
+     - centre_error_trimmed; tests/test_trim.py, whose crossing sits 0.4 and 0.6 of a code from a probe
+   * - R7
+     - CI time, since the locked rows need about 20,000 cycles of the whole converter with ramp-based searches.
+     - no row can be signed off in time
+     - Thresholds by 15 parallel binary searches in one session, trim in one session, start-up without CLK.
+     - the CPU table in doc/cpu.md
+   * - R8
+     - A model that takes thresholds from comparators on their own inputs misses the shared VIN current.
+     - blocks model_agreement
+     - The model is not built yet.
+     - pending (model_agreement)
+   * - R9
+     - Offset and DNL budgets used the wrong inverter sensitivity and a 3.2 sigma bound.
+     - degrades offset_sigma and dnl
+     - Budgets per device with Avt of each device type, summing resistors at least 1.41 um wide, DNL at 3.5 sigma, and the 0.5 LSB stretch row declared out of budget.
+     - offset_sigma, dnl and dnl_stretch at every corner over 20 samples
+   * - R10
+     - A step from code 4 to 11 needs up to 260 mV of VX travel, which a servo sized for one LSB covers only in four clocks.
+     - blocks latency
+     - A faster servo was planned. The kept servo slews VX at about 2 mV/ns, because a faster one hunts across the whole window (doc/design_notes.md, Comparator).
+     - latency from the ramp bench's steps at every corner; pending
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - Summing nodes that settle with a 12 ns time constant leave 13 mV of a full-window step after one cycle at ss, and steps from code 4 to 11 landing mid-code cannot show it.
+     - degrades latency
+     - The ramp bench steps from below the window to code 15 and back to code 0, landing 5 mV past the outer transitions that the ramp measured, as well as between codes 4 and 11.
+     - ramp at every corner (latency)
+   * - S2
+     - Comparator input currents bend the ladder, which only the buffer holds at T(8), and can move a window edge by almost an LSB while every row passes.
+     - degrades dnl and the window
+     - The thresholds bench prints window_error_lsb, the largest distance of any transition from VREF + (k - 8) LSB, and the configuration holds it to 0.5 LSB at every corner as the row window_error. Hunting comparators make the bend dynamic as well (T(8) ripple below).
+     - thresholds (window_error)
+   * - S3
+     - A start-up circuit that acts only on the supply ramp leaves the op-amps without tail current when VREF arrives after VDD, or dips and returns.
+     - blocks every row
+     - MP_FLOOR keeps a small op-amp tail current whenever VDD is present, and the start-up bench includes a late VREF and a VREF dip.
+     - startup at every corner; the planted fault that ties MP_FLOOR's gate to VDD
+   * - S4
+     - A comparator that holds its last resolved decision has hysteresis, which no budget covers, and a binary search lands inside the band.
+     - degrades centre_error_trimmed
+     - Still open. The kept comparator hunts across about 1 mV near balance, so a transition found from below can differ from one found from above.
+     - pending (hysteresis)
+   * - S5
+     - Capacitance-only extraction hides wire and contact resistance in a ladder of 50 ohm segments, where one ohm is 2% of an LSB.
+     - hides a DNL error in silicon
+     - The ladder is not drawn yet. Its extraction must include wire and contact resistance (Magic extresist) for sw_ladder and its connections in the core, and the thresholds bench must use that netlist.
+     - pending (ladder_resistance)
+
+RESULT_TABLES

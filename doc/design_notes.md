@@ -32,4 +32,22 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Loop delay of the first inverters.** INV1 and INV3 carry the offset area (20 um2 of nfet at L = 10 um, 60 um2 of lvt pfet at L = 8.57 um). At a few millivolts of overdrive their outputs lag VP and VN by 10 to 20 ns, so the servo overshoots VM by tens of millivolts and the comparators near balance limit-cycle with a period of 100 to 200 ns. On a slow ramp this shows as a lag of the trip point in the ramp direction, about 7 mV between rising and falling trips at tt. These figures come from single-cell runs at tt (two comparators on ramps of 12.5 mV/us and on steps between 0.85 and 0.99 V) that are not kept in the project. After a step the decision comes 20 to 115 ns late, which misses the latency of one cycle. Shorter first inverters of the same area (L = 5, 4 and 3.2 um) cut the lag to 70 to 130 ns at 29 to 59 uA a comparator, and a faster servo (limiter L = 1 um, smaller CINT) made the limit cycle larger and the trip lag up to 20 mV. The kept sizes are the long inverters with a 2 um limiter. The latency row stays open.
 
+**Servo that cycles after every step.** With the 2 um limiter, VX slewed at about 7 mV/ns, and the first inverters answered 20 to 25 ns after VP or VN crossed VM. A comparator that a step had started moving swept through the whole window in which VP and VN straddle VM before either inverter reported it, and then cycled between about 0.71 and 1.21 V with a period near 110 ns, even 100 mV and more from its threshold. Its decisions stayed right, because the C-element holds between crossings, but the fifteen cycling summing networks drew tens of microamps from the taps at 10 MHz, where the reference buffer has no loop gain, and T(8) moved by up to 40 mV. With limiters four times longer (8 um pfet, 20 um nfet), a comparator more than about 50 mV from its threshold settled and stayed static after a step, and one within 20 mV cycled with about 200 mV of VX (single-cell runs at tt with ideal taps, four comparators, steps of 5 to 255 mV, not kept in the project). The nfet of 0.42 by 20 um has a negative Pclm at ss, which stops ngspice, so the kept limiters are 6 um (pfet) and 15 um (nfet), three times the first lengths, with the same ratio between them.
+
+**No operating point for the whole core.** With the array attached, Newton iteration, gmin stepping and source stepping all fail, although the reference alone converges at once and the array alone with ideal taps converges by gmin stepping. The transient operating point that ngspice falls back to took minutes and left the bias far from its solution when it started from zero. The reference now carries node sets for its bias, op-amp and tap nodes, taken from its own operating point at tt, and the benches that hold the array ask for 3 us of transient from there (optran) without the Newton, gmin and source-stepping attempts. One microsecond was enough at tt but left the bias unsettled at ss, where the buffer's loop gain then read -33 dB instead of 41 dB. Where a bench allows it, the inputs are parked far from every threshold during the operating point, so that no comparator hunts and the transient is cheap.
+
+**Ladder ripple from hunting comparators.** A comparator whose input sits at its threshold never rests. Its VX hunts over about 200 mV with a period near 150 ns, and its summing network moves the tap current by a few microamps. In the thresholds bench all fifteen comparators sit at balance together, and T(8) ripples by about 28 mV peak at tt (0.870 to 0.927 V against a mean of 0.898 V), because the reference buffer has a loop gain of only 29 dB at DC and a unity-gain frequency of 0.7 MHz (buffer_loop at tt) against a load of fifteen summing networks. With the input 300 mV from every threshold the ripple is below 1 mV. These figures come from single runs at tt of the thresholds circuit that are not kept in the project. The taps are now averaged over the last probe of the search rather than the last cycle. The ripple itself is not fixed, and the window_error row stays open.
+
 **Unequal servo slew.** The first limiter pair had the nfet at half the pfet length, so VX rose six times faster than it fell. The nfet limiter is now 2.5 times the pfet length.
+
+## Testbenches
+
+**Start-up figure never computed.** The start-up deck formed its settled flag with `>` inside `let`, which ngspice reads as an output redirection, so every case printed an empty settle time. The comparison now uses `gt`, and a case whose last point is still outside the limits reports the whole window instead of a failed measure.
+
+**Start-up cases that ran for a second.** The start-up deck built its per-case reference delays and dip times from `vector(5)`, which ngspice fills with 0 to 4, not zeros. Cases 1 to 3 therefore held VREF at 0 V for one to three seconds. The vectors are now scaled by zero before use.
+
+**Start-up bench too slow to run.** With the whole array attached, the comparators hunted through every supply ramp, and the 10 us case alone had used 8 minutes of CPU at tt without finishing, so the run was stopped. The start-up bench now loads each tap with a comparator's tap-side summing network (the same res_high_po resistors and MIM capacitor) returned to VIN, which draws tap currents of the same size, and the same case takes seconds.
+
+**Trim sweep that found no operating point.** With the input 300 mV below the window (0.6 V), the transient operating point failed at its first time point under the simulator's HSPICE compatibility mode, and the trim session failed in the same way with its input parked there. Both now park the input 300 mV above the window, which keeps every comparator at least 85 mV from its threshold at every trim code.
+
+**Trim holds on an unsettled ladder.** After a change of supply and temperature the session restarted from the reference's node sets at tt, and 1 us of transient left the ladder span at 530 mV instead of 280 mV at 1.62 V and 125 C, so the hold searches read codes 0 and 15 and widened several times. The hold settings now take 2 us of transient operating point, which brings the span within 1 mV, and the trim code is applied before it.
