@@ -1,5 +1,5 @@
 CELLS := sw_comparator sw_opamp sw_bias sw_ladder sw_trim_select
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
