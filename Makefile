@@ -61,7 +61,8 @@ check: tests signoff
 
 # the converter at typical on a slow ramp, printing its codes
 typical: all
-	signoff sim signoff/speedwindow.toml ramp --corner tt
+	signoff sim signoff/speedwindow.toml ramp --corner tt --out build/signoff/typical
+	@grep -E '^(ramp codes|ramp faults|step to)' build/signoff/typical/spec/ramp/tt/post.log
 
 clean:
 	rm -rf build

@@ -29,10 +29,33 @@ xselect vdd 0 0 0 0 0 vdd
 .control
 set num_threads=1
 save v(pb) v(pb_drive) i(vinject) i(vttop) i(vltop) i(vlbot) i(vtbot)
++ v(nb) v(nba) v(vr) v(t1) v(t8) v(t15)
 
 op
 let iref = i(vttop) * 1e6
 echo "iref_ua = $&iref"
+
+* operating point of the bias
+let ladder_top = i(vltop) * 1e6
+let ladder_bottom = i(vlbot) * 1e6
+let trim_bottom = i(vtbot) * 1e6
+let pb_v = v(pb)
+let nb_v = v(nb)
+let nba_v = v(nba)
+let vr_v = v(vr)
+let t1_v = v(t1)
+let t8_v = v(t8)
+let t15_v = v(t15)
+echo "ladder_top_ua = $&ladder_top"
+echo "ladder_bottom_ua = $&ladder_bottom"
+echo "trim_bottom_ua = $&trim_bottom"
+echo "pb_v = $&pb_v"
+echo "nb_v = $&nb_v"
+echo "nba_v = $&nba_v"
+echo "vr_v = $&vr_v"
+echo "t1_v = $&t1_v"
+echo "t8_v = $&t8_v"
+echo "t15_v = $&t15_v"
 
 ac dec 40 10 1g
 let voltage_ratio = -v(pb_drive) / v(pb)

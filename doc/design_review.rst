@@ -33,13 +33,13 @@ First review
    * - R4
      - A summing-node time constant of 9 to 23 ns with 300 kohm networks, against a 5 ns budget.
      - degrades every timing margin
-     - R_IN of about 28 kohm and R_FB of about 34 kohm (res_high_po, 1.41 um wide), I_LAD raised to 400 uA so that tap currents cost little DNL, VIN taken through 20 ohm.
+     - R_IN of about 28 kohm and R_FB of about 35 kohm (res_high_po, 1.41 um wide), I_LAD raised to 400 uA so that tap currents cost little DNL, VIN taken through 20 ohm.
      - ramp, thresholds and power; the table of time constant and currents below
    * - R5
      - The start-up figure watched only the span T(15) - T(1), which stays correct while T(8) is stuck at a rail.
      - a broken part passes
      - Settled means T(8) within 5 mV of VREF and the span within 5% of 280 mV, over supply ramps of 1 us, 10 us and 1 ms, without CLK, and also with VREF arriving 5 us late and with VREF dipping to 0 V.
-     - startup at every corner; the planted fault tests/faults/floor_gate_to_vdd.patch
+     - startup at every corner (4.5 us at worst, at ss, in the CI run of 2026-12-24); the planted fault tests/faults/floor_gate_to_vdd.patch, which that run caught (20 us at every corner)
    * - R6
      - A trim search that reads only the sign at VIN = VREF ends up to one trim step from centre, and a probe one clock after a TRIM change sees T(8) still moving.
      - blocks centre_error_trimmed
@@ -104,4 +104,82 @@ Second review
      - The ladder is not drawn yet. Its extraction must include wire and contact resistance (Magic extresist) for sw_ladder and its connections in the core, and the thresholds bench must use that netlist.
      - pending (ladder_resistance)
 
-RESULT_TABLES
+Bias operating point
+--------------------
+
+The bias at the three corners, from the bias_loop bench run by ``signoff sim signoff/speedwindow.toml bias_loop --corner CORNER`` at each corner on 2026-12-24, schematic, no mismatch. The trim-string current is a one-to-one copy of I_REF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.62 V, -40 C
+     - tt, 1.8 V, 27 C
+     - ff, 1.98 V, 125 C
+   * - trim-string current (uA)
+     - 17.9
+     - 19.7
+     - 21.7
+   * - ladder top current (uA)
+     - 357
+     - 393
+     - 434
+   * - ladder bottom current (uA)
+     - 363
+     - 399
+     - 440
+   * - PB, pfet mirror rail (V)
+     - 0.351
+     - 0.626
+     - 0.942
+   * - NB (V)
+     - 0.746
+     - 0.703
+     - 0.656
+   * - NBA, op-amp tails (V)
+     - 0.686
+     - 0.639
+     - 0.586
+   * - VR, top of R_REF (V)
+     - 0.900
+     - 0.901
+     - 0.902
+   * - T(1), T(8), T(15) (V)
+     - 0.757, 0.899, 1.038
+     - 0.757, 0.899, 1.038
+     - 0.756, 0.898, 1.037
+   * - V-to-I loop phase margin (deg)
+     - 72.0
+     - 70.4
+     - 67.7
+
+Summing network and ladder loading
+----------------------------------
+
+The time constant of a summing node is estimated as R_IN in parallel with R_FB, from the kit's res_high_po sheet resistance at each corner (370, 325 and 280 ohm per square, heads left out), times about 1.1 pF (the first inverter's gate area at about 8.4 fF/um2 and C_FB at about 2 fF/um2). It is not simulated. The currents come from the thresholds bench in the CI run of 2026-12-24 (20 mismatch samples at each corner, schematic), where every comparator sits at its own threshold, so that its input current equals the current that it draws from its tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss
+     - tt
+     - ff
+   * - R_IN, R_FB (kohm)
+     - 32.3, 39.6
+     - 28.4, 34.8
+     - 24.4, 29.9
+   * - summing-node time constant, estimated (ns)
+     - 20
+     - 18
+     - 15
+   * - largest input current of one comparator, worst sample (uA)
+     - 8.6
+     - 6.4
+     - 13.3
+   * - sum over the fifteen comparators, range over samples (uA)
+     - 49 to 56
+     - -24 to -16
+     - -123 to -101
+
+The comparator draws more than the plan's 7 uA at ff, and the ff threshold runs miss DNL and show missing codes (signoff/pending).

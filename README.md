@@ -29,7 +29,40 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-RESULTS_TABLE
+The table lists every row of the specification with the figure of the CI run of 2026-12-24 (`make check` on a fresh clone, `signoff run signoff/speedwindow.toml -j 8`, report in build/signoff/speedwindow/report.json). Every figure comes from the schematic, with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A row that is not met stands in signoff/pending with its reason.
+
+| row | limit | figure in CI | status |
+|---|---|---|---|
+| ramp_codes_typical | at most 0 codes | 0 codes (at most 0) at tt | met |
+| ramp_codes | at most 0 codes | 7 codes (at most 0) at ff; 3 values from 0 to 7, 1 outside | missed (pending) |
+| latency | at least 1 and at most 1 cycles | 8 cycles (at least 1, at most 1) at ss; 3 values from 4 to 8, 3 outside | missed (pending) |
+| sample_rate | at least 25 MS/s | 25 MS/s (at least 25) at tt; 3 values from 25 to 25 | met |
+| offset_sigma | at most 3 mV | 12.73416 mV (at most 3) at ff, sigma of 20 samples; 3 values from 2.3767 to 12.734, 2 outside | missed (pending) |
+| dnl | at most 0.75 LSB | 1.7297 LSB (at most 0.75) at ff sample 5; 60 values from 0.05 to 1.7297, 30 outside | missed (pending) |
+| missing_codes | at most 0 codes | 5 codes (at most 0) at ff sample 6; 60 values from 0 to 5, 13 outside | missed (pending) |
+| centre_error_trimmed | at most 0.5 LSB | 13 of 60 runs gave no value | no figure from every run (pending) |
+| trim_step_min | at least 4.5 mV | 4.6479 mV (at least 4.5) at tt | met |
+| trim_step_max | at most 6 mV | 5.5028 mV (at most 6) at tt | met |
+| trim_reach_down | at least 70 mV | 81.3385 mV (at least 70) at tt | met |
+| trim_reach_up | at least 70 mV | 76.6572 mV (at least 70) at tt | met |
+| buffer_phase_margin | at least 55 deg | 81.0353 deg (at least 55) at ff; 3 values from 81.035 to 85.178 | met |
+| bias_phase_margin | at least 55 deg | 67.7031 deg (at least 55) at ff; 3 values from 67.703 to 72.014 | met |
+| startup | at most 10 us | 4.53968 us (at most 10) at ss; 3 values from 3.0461 to 4.5397 | met |
+| power | at most 2 mW | 1.49739 mW (at most 2) at tt | met |
+| model_agreement | at most 3 mV | there is no [[bench]] named model_check yet | missed (pending) |
+| logic_bench | at most 0 checks | there is no [[bench]] named logic_bench yet | missed (pending) |
+| logic_reset | at most 0 outputs | there is no [[bench]] named logic_reset yet | missed (pending) |
+| flow_violations | at most 0 violations | there is no [[bench]] named flow yet | missed (pending) |
+| flow_setup_slack | at least 0 ns | there is no [[bench]] named flow yet | missed (pending) |
+| flow_hold_slack | at least 0 ns | there is no [[bench]] named flow yet | missed (pending) |
+| window_error | at most 0.5 LSB | 1.506 LSB (at most 0.5) at tt sample 19; 60 values from 0.3062 to 1.506, 59 outside | missed (pending) |
+| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met |
+| dnl_stretch (stretch) | at most 0.5 LSB | 1.7297 LSB at ff sample 5 | missed |
+| centre_error_untrimmed (stretch) | reported | 13 of 60 runs gave no value | not measured |
+
+Power is 1.50 mW at tt against the plan's budget of 1.66 mW. The planted fault tests/faults/floor_gate_to_vdd.patch is caught by the startup row (20 us at every corner). The CI run took 109 minutes on 8 cores, over the 60 allowed (signoff/pending, ci_time).
+
+The CPU time of each bench is in doc/cpu.md, the review of the plan in doc/design_review.rst and the design failures met so far in doc/design_notes.md.
 
 ## Use
 

@@ -51,3 +51,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 **Trim sweep that found no operating point.** With the input 300 mV below the window (0.6 V), the transient operating point failed at its first time point under the simulator's HSPICE compatibility mode, and the trim session failed in the same way with its input parked there. Both now park the input 300 mV above the window, which keeps every comparator at least 85 mV from its threshold at every trim code.
 
 **Trim holds on an unsettled ladder.** After a change of supply and temperature the session restarted from the reference's node sets at tt, and 1 us of transient left the ladder span at 530 mV instead of 280 mV at 1.62 V and 125 C, so the hold searches read codes 0 and 15 and widened several times. The hold settings now take 2 us of transient operating point, which brings the span within 1 mV, and the trim code is applied before it.
+
+**Trim sessions lost at a hold setting.** In the CI run of 2026-12-24, two of the twenty trim runs at tt gave no figure. In sample 7 the transient operating point after the change to a hold setting failed at its first time point (trouble at the body of comparator 8's integrator nfet). In sample 13 the session stopped answering after it moved to 1.62 V and 125 C and was ended at the run's time limit. The cause is not found yet. The centre-error row stays open.
+
+**CI over its time.** The trim bench costs about 500 to 700 CPU seconds a run and runs 60 times, so CI takes well over the 60 minutes allowed on 8 cores (doc/cpu.md). The bench was restructured once already (searches to 1 mV, cheap operating points), and the remaining cost is the whole converter at about 2.2 CPU seconds a clock cycle.
