@@ -48,6 +48,8 @@ class NgspiceConverter:
     """
 
     probe_cycles = 4
+    # operating point by transient from the reference's node sets, as in the benches
+    operating_point = "optran 0 0 0 10n 3u 0"
 
     def __init__(self, folder, header, netlist, vdd, temp, vin, period=40e-9, log_name="session.log"):
         self.folder = folder
@@ -71,8 +73,7 @@ class NgspiceConverter:
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marker = 0
-        # operating point by transient, as in the benches
-        self.command("set num_threads=1", "optran 0 0 0 10n 3u 0", "save v(dout0) v(dout1) v(dout2) v(dout3)")
+        self.command("set num_threads=1", self.operating_point, "save v(dout0) v(dout1) v(dout2) v(dout3)")
         self.start()
 
     def command(self, *lines):
@@ -175,7 +176,7 @@ class NgspiceConverter:
         self.vdd = vdd
         self.temp = temp
         # trim before the operating point, because the buffer takes microseconds to move the ladder
-        self.command("destroy all", f"alterparam vdd={vdd}", "reset", "optran 0 0 0 10n 3u 0")
+        self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_point)
         self.set_trim(self.trim_code)
         self.start()
 

@@ -1,10 +1,10 @@
 # CPU time
 
-All figures come from the CI run of 2026-12-24: `.ci/run` on a fresh clone with an empty HOME, which ran `signoff run signoff/speedwindow.toml -j 8` on 8 cores, one ngspice thread a run. A deck's time is the elapsed time that ngspice reports at its end (each run has a core of its own, so it is close to its CPU time), and the trim bench's is the CPU time of its ngspice session, which it prints as session_cpu_s. Times with eight runs in parallel are about 40% longer than the same run alone (the ramp bench at tt took 295 s alone and 421 s in CI).
+All figures come from the CI run of 2026-12-24: `.ci/run` on a fresh clone with an empty HOME, which ran `signoff run signoff/speedwindow.toml -j 8` on 8 cores, one ngspice thread a run. A deck's time is the elapsed time that ngspice reports at its end (each run has a core of its own, so it is close to its CPU time), and the trim bench's is the CPU time of its ngspice session, which it prints as session_cpu_s.
 
 ## The whole converter
 
-The ramp bench at tt simulates 156 clock cycles of the whole converter after its operating point, and its transient analysis took 350 s, so the whole converter costs about 2.2 CPU seconds a clock cycle at tt with eight runs in parallel (the whole ramp run took 295 s alone against 421 s in CI). The operating point adds 3 us of transient without a clock.
+The ramp bench at tt simulates 156 clock cycles of the whole converter after its operating point, and its transient analysis took 350 s, so the whole converter costs about 2.2 CPU seconds a clock cycle at tt with eight runs in parallel. The operating point adds 3 us of transient without a clock.
 
 ## Each bench at each corner
 
@@ -40,4 +40,4 @@ The plan allows 10,000 clock cycles of the whole converter, about 30 minutes on 
 
 The CI run took 109 minutes of wall time and 687 CPU minutes, so the 60-minute limit is missed, and the row ci_time stands in signoff/pending. The trim bench is most of it: 31,000 CPU seconds in the 47 runs that gave a figure, and up to 1,800 s more for each run that did not. At 2.2 s a cycle, its 150 to 270 cycles a run (session_cycles) over 60 runs cannot fit, so the next step is a trim bench with fewer cycles or a comparator that costs less to simulate.
 
-The benches were restructured for time before this run: the thresholds search takes 8 probes instead of 12 after 10 settling cycles instead of 15, the trim search works to 1 mV (2 mV at the four hold settings) instead of 0.25 mV, the start-up bench loads the ladder with the comparators' summing networks instead of the running array, and every operating point is found with the inputs parked away from the thresholds. Device bypass and the KLU solver are on for every run ([spice] options in signoff/speedwindow.toml), which cut a 1.2 us run of the thresholds circuit from 91 to 51 s (run alone, not kept in the project).
+The benches were restructured for time before this run: the thresholds search takes 8 probes instead of 12 after 10 settling cycles instead of 15, the trim search works to 1 mV (2 mV at the four hold settings) instead of 0.25 mV, the start-up bench loads the ladder with the comparators' summing networks instead of the running array, and every operating point is found with the inputs parked away from the thresholds. Device bypass and the KLU solver are on for every run ([spice] options in signoff/speedwindow.toml), which cut a 1.2 us run of the thresholds circuit, with the comparator of that time, from 91 to 51 s (run alone, not kept in the project).
