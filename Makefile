@@ -12,11 +12,13 @@ ENCODER := build/encoder/sw_encoder.spice
 .PHONY: all netlists cosim encoder tests signoff check typical clean
 .DELETE_ON_ERROR:
 
-all: netlists cosim encoder
+all: netlists cosim encoder layout
 
 netlists: $(NETLISTS)
 cosim: $(COSIM)
 encoder: $(ENCODER)
+
+include layout/layout.mk
 
 # leaf cells
 build/netlist/%.spice: cells/%.sch

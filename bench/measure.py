@@ -86,6 +86,21 @@ def latency(codes, expected):
     return None
 
 
+def tap_ripple(time, taps, groups):
+    """Largest distance of any tap from its own mean over a group of sampling instants.
+
+    taps maps a name to its waveform; each group lists instants at which the input was held.
+    """
+    if not groups or not all(len(group) >= 2 for group in groups):
+        raise MeasureError("tap ripple needs groups of at least two instants")
+    worst = 0.0
+    for wave in taps.values():
+        for group in groups:
+            levels = np.interp(group, time, wave)
+            worst = max(worst, float(np.max(np.abs(levels - np.mean(levels)))))
+    return worst
+
+
 def dnl(transitions):
     """DNL of the inner codes and their count with no width, from ordered transitions in volts."""
     levels = np.asarray(transitions, dtype=float)

@@ -24,6 +24,7 @@
 .csparam ramp_start={ramp_start}
 .csparam stop_time={stop_time}
 .csparam vdd={vdd}
+.csparam vref={vref}
 .csparam ramp_low={ramp_low}
 .csparam ramp_high={ramp_high}
 
@@ -64,11 +65,12 @@ optran 0 0 0 10n 3u 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.q1) v(xdut.q15)
-+ v(xdut.xcore.xarray.xc1.vx) v(xdut.xcore.xarray.xc2.vx) v(xdut.xcore.xarray.xc3.vx)
-+ v(xdut.xcore.xarray.xc4.vx) v(xdut.xcore.xarray.xc5.vx) v(xdut.xcore.xarray.xc6.vx)
-+ v(xdut.xcore.xarray.xc7.vx) v(xdut.xcore.xarray.xc8.vx) v(xdut.xcore.xarray.xc9.vx)
-+ v(xdut.xcore.xarray.xc10.vx) v(xdut.xcore.xarray.xc11.vx) v(xdut.xcore.xarray.xc12.vx)
-+ v(xdut.xcore.xarray.xc13.vx) v(xdut.xcore.xarray.xc14.vx) v(xdut.xcore.xarray.xc15.vx)
++ v(xdut.xcore.t1) v(xdut.xcore.t8) v(xdut.xcore.t15)
++ v(xdut.xcore.xarray.x1) v(xdut.xcore.xarray.x2) v(xdut.xcore.xarray.x3)
++ v(xdut.xcore.xarray.x4) v(xdut.xcore.xarray.x5) v(xdut.xcore.xarray.x6)
++ v(xdut.xcore.xarray.x7) v(xdut.xcore.xarray.x8) v(xdut.xcore.xarray.x9)
++ v(xdut.xcore.xarray.x10) v(xdut.xcore.xarray.x11) v(xdut.xcore.xarray.x12)
++ v(xdut.xcore.xarray.x13) v(xdut.xcore.xarray.x14) v(xdut.xcore.xarray.x15)
 
 * ramp
 stop when time > $&ramp_end
@@ -87,8 +89,8 @@ meas tran above1 find v(vsource) at=$&edge1
 let ramp_step = (ramp_high - ramp_low)/ramp_edges
 
 * step levels: mid-code 4 and 11, and 5 mV past the outer transitions
-let code4 = 0.85
-let code11 = 0.99
+let code4 = vref - 3.5*20m
+let code11 = vref + 3.5*20m
 let top = above15 + 5m
 let bottom = above1 - ramp_step - 5m
 let levels = vector(6)
@@ -127,41 +129,41 @@ let rate = 1e-6/clock_period
 echo "rate_msps = $&rate"
 * closest approach of any VX to a rail
 let margin = vdd
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc1.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc1.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc2.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc2.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc3.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc3.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc4.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc4.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc5.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc5.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc6.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc6.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc7.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc7.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc8.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc8.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc9.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc9.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc10.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc10.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc11.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc11.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc12.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc12.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc13.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc13.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc14.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc14.vx)))
-let margin = min(margin, vecmin(v(xdut.xcore.xarray.xc15.vx)))
-let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.xc15.vx)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x1)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x1)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x2)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x2)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x3)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x3)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x4)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x4)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x5)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x5)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x6)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x6)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x7)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x7)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x8)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x8)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x9)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x9)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x10)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x10)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x11)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x11)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x12)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x12)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x13)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x13)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x14)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x14)))
+let margin = min(margin, vecmin(v(xdut.xcore.xarray.x15)))
+let margin = min(margin, vdd - vecmax(v(xdut.xcore.xarray.x15)))
 echo "vx_margin_v = $&margin"
 
 let ramp_first = settle_edges
 let ramp_last = settle_edges + ramp_edges
-wrdata ramp_wave.txt v(vsource) v(dout0) v(dout1) v(dout2) v(dout3)
+wrdata ramp_wave.txt v(vsource) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.xcore.t1) v(xdut.xcore.t8) v(xdut.xcore.t15)
 let j = 0
 while j < 6
   let when = step_time[j]

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError, codes_at, column, latency, ramp_faults, read_fields, read_table
+from measure import MeasureError, codes_at, column, latency, ramp_faults, read_fields, read_table, tap_ripple
 
 
 def read_steps(log_path):
@@ -70,6 +70,17 @@ def main(folder):
             print(f"step to code {int(code)} at {when * 1e9:.1f} ns: {cycles} cycles ({shown})")
         worst = max(worst, cycles)
     print(f"latency_cycles = {worst}")
+
+    # taps at the sampling edges while vin is held: the end of the settling run-in and each step's hold
+    edges = [list(range(5, first))] if first > 6 else []
+    for index, when in enumerate(step_times):
+        edge = int(round((when - 1e-9 - t0) / period))
+        following = step_times[index + 1] if index + 1 < len(step_times) else time[-1] + 1e-9
+        hold = int(round((following - 1e-9 - t0) / period)) - edge
+        edges.append(list(range(edge + 2, edge + hold + 1)))
+    groups = [[t0 + k * period for k in group] for group in edges]
+    taps = {name: column(wave, f"v(xdut.xcore.{name})") for name in ("t1", "t8", "t15")}
+    print(f"tap_ripple_mv = {tap_ripple(time, taps, groups) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,49 +1,51 @@
-* speedwindow start-up of bias, buffer, ladder and trim string under the comparators' summing loads, no clock
+* speedwindow start-up of the analog core with the comparator array
+.include ../netlist/sw_core.spice
 .include ../netlist/sw_reference.spice
+.include ../netlist/sw_comparator_array.spice
 
-* case: supply ramp time, reference delay and ramp, reference dip start and length
-.param ramp=1u vref_delay=0 vref_ramp=1n dip_start=1 dip_length=1u
-.param ramp_end={max(ramp, vref_delay + vref_ramp)}
+* case: supply ramp time, reference delay and ramp, reference dip start and length, clock on or off
+.param ramp=1u vref_delay=0 vref_ramp=1n dip_start=1 dip_length=1u clock_on=1 clock_cycles=125
 .csparam vref={vref}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-vref_source vref_source 0 pwl(0 0 {vref_delay} 0 {vref_delay + vref_ramp} {vref}
+vref_source vref_source 0 pwl({vref_delay} 0 {vref_delay + vref_ramp} {vref}
 + {dip_start} {vref} {dip_start + 1n} 0 {dip_start + dip_length} 0 {dip_start + dip_length + 1n} {vref})
 rvref vref_source vref 10k
 vinput vsource 0 dc {vref - 0.2}
 rsource vsource vin 20
+cinput vin 0 2p
+
+* 25 MHz clock whose high level follows the supply, stopped low after its last cycle
+vclock_phase clock_phase 0 pulse(0 1 20n 200p 200p 19.8n 40n {clock_cycles})
+bclock clock_drive 0 v = {clock_on}*v(vdd)*v(clock_phase)
+rclock clock_drive clk 100
 
 * untrimmed, TRIM = 16, pins follow the supply
-xreference vref 0 0 0 0 vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t8 vdd 0 sw_reference
-
-* each tap carries a comparator's tap-side summing network, returned to VIN in place of VX,
-* because the whole array hunts through every supply ramp, which kept even the 10 us ramp
-* running for minutes
-.subckt summing_load tap vin vss
-xinput tap middle vss sky130_fd_pr__res_high_po_1p41 l=123 mult=1 m=1
-xfeedback middle vin vss sky130_fd_pr__res_high_po_1p41 l=150.8 mult=1 m=1
-xcap vin middle sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
-.ends summing_load
-xload1 t1 vin 0 summing_load
-xload2 t2 vin 0 summing_load
-xload3 t3 vin 0 summing_load
-xload4 t4 vin 0 summing_load
-xload5 t5 vin 0 summing_load
-xload6 t6 vin 0 summing_load
-xload7 t7 vin 0 summing_load
-xload8 t8 vin 0 summing_load
-xload9 t9 vin 0 summing_load
-xload10 t10 vin 0 summing_load
-xload11 t11 vin 0 summing_load
-xload12 t12 vin 0 summing_load
-xload13 t13 vin 0 summing_load
-xload14 t14 vin 0 summing_load
-xload15 t15 vin 0 summing_load
+xcore vin vref clk 0 0 0 0 vdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sw_core
+cq1 q1 0 5f
+cq2 q2 0 5f
+cq3 q3 0 5f
+cq4 q4 0 5f
+cq5 q5 0 5f
+cq6 q6 0 5f
+cq7 q7 0 5f
+cq8 q8 0 5f
+cq9 q9 0 5f
+cq10 q10 0 5f
+cq11 q11 0 5f
+cq12 q12 0 5f
+cq13 q13 0 5f
+cq14 q14 0 5f
+cq15 q15 0 5f
 
 .control
 set num_threads=1
-save v(vref) v(t1) v(t8) v(t15)
+save v(vref) v(xcore.t1) v(xcore.t8) v(xcore.t15)
++ v(xcore.xarray.x1) v(xcore.xarray.x2) v(xcore.xarray.x3) v(xcore.xarray.x4) v(xcore.xarray.x5)
++ v(xcore.xarray.x6) v(xcore.xarray.x7) v(xcore.xarray.x8) v(xcore.xarray.x9) v(xcore.xarray.x10)
++ v(xcore.xarray.x11) v(xcore.xarray.x12) v(xcore.xarray.x13) v(xcore.xarray.x14) v(xcore.xarray.x15)
 let worst = 0
+let worst_vx = 0
 
 * cases: supply ramps of 1 us, 10 us and 1 ms, reference 5 us late, reference dip to zero
 let ramps = vector(5)
@@ -57,16 +59,22 @@ let delays[3] = 5u
 let dips = 0*vector(5)
 let dips = dips + 1
 let dips[4] = 15u
+let clocks = 0*vector(5)
+let clocks[0] = 1
 let case = 0
 while case lt 5
   let ramp = ramps[case]
   let delay = delays[case]
   let dip = dips[case]
+  let clock = clocks[case]
+  let cycles = floor((ramp + 4u)/40n)
   alterparam ramp = $&ramp
   alterparam vref_delay = $&delay
   alterparam vref_ramp = 1u
   alterparam dip_start = $&dip
   alterparam dip_length = 2u
+  alterparam clock_on = $&clock
+  alterparam clock_cycles = $&cycles
   reset
   let finish = ramp
   if delay gt 0
@@ -78,8 +86,10 @@ while case lt 5
   let stop_time = finish + 20u
   let step = stop_time/250
   tran $&step $&stop_time 0 $&step uic
-  let error = abs(v(t8) - v(vref)) - 5m
-  let span_error = abs(v(t15) - v(t1) - 280m) - 14m
+
+  * taps
+  let error = abs(v(xcore.t8) - v(vref)) - 5m
+  let span_error = abs(v(xcore.t15) - v(xcore.t1) - 280m) - 14m
   let outside = (error gt 0) + (span_error gt 0)
   let at_end = outside[length(outside) - 1]
   if at_end gt 0
@@ -92,14 +102,33 @@ while case lt 5
     end
   end
   let settle_us = settle*1e6
-  echo "case $&case: ramp $&ramp, settled $&settle_us us after $&finish"
+
+  * servo nodes against their own final values
+  let vx_outside = 0*v(xcore.t8)
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let vx_node = v(xcore.xarray.x$k)
+    let vx_final = vx_node[length(vx_node) - 1]
+    let vx_outside = vx_outside + (abs(vx_node - vx_final) gt 5m)
+  end
+  meas tran vx_last_out when vx_outside=0.5 fall=last
+  let vx_settle = vx_last_out - finish
+  if vx_settle lt 0
+    let vx_settle = 0
+  end
+  let vx_settle_us = vx_settle*1e6
+
+  echo "case $&case: ramp $&ramp, taps settled $&settle_us us and servos $&vx_settle_us us after $&finish"
   if settle_us gt worst
     let worst = settle_us
+  end
+  if vx_settle_us gt worst_vx
+    let worst_vx = vx_settle_us
   end
   destroy all
   let case = case + 1
 end
 echo "settle_us = $&worst"
+echo "vx_settle_us = $&worst_vx"
 rusage all
 .endc
 .end

@@ -1,15 +1,15 @@
-* speedwindow thresholds, 15 comparators on their own inputs, 15 binary searches in one run
+* speedwindow thresholds, 15 comparators on their own inputs, 15 binary searches from below and from above in one run
 .include ../netlist/sw_reference.spice
 
 .param period=40n t0=20n
-.param settle_edges=10 probes=8 probe_edges=4 span=32m
-.param stop_time={t0 + (settle_edges + probes*probe_edges + 1)*period}
+.param settle_edges=3 probes=7 span=20m approach=20m
+.param stop_time={t0 + (settle_edges + 4*probes + 2)*period}
 .csparam period={period}
 .csparam t0={t0}
 .csparam settle_edges={settle_edges}
 .csparam probes={probes}
-.csparam probe_edges={probe_edges}
 .csparam span={span}
+.csparam approach={approach}
 .csparam stop_time={stop_time}
 .csparam vdd={vdd}
 .csparam vref={vref}
@@ -23,8 +23,7 @@ rclock clock_source clk 100
 * untrimmed, TRIM = 16
 xreference vref 0 0 0 0 vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t8 vdd 0 sw_reference
 
-* comparators, each on its own source through 20 ohm, parked 100 mV below its tap until the
-* first probe, where no comparator hunts and the operating point is cheap
+* comparators, each on its own source through 20 ohm, parked 100 mV below its tap until the first probe
 xclock clk 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
 vin1 s1 0 dc {vref - 7*20m - 0.1}
 vin2 s2 0 dc {vref - 6*20m - 0.1}
@@ -56,21 +55,21 @@ rin12 s12 in12 20
 rin13 s13 in13 20
 rin14 s14 in14 20
 rin15 s15 in15 20
-xc1 vdd 0 in1 t1 clkd q1 sw_comparator
-xc2 vdd 0 in2 t2 clkd q2 sw_comparator
-xc3 vdd 0 in3 t3 clkd q3 sw_comparator
-xc4 vdd 0 in4 t4 clkd q4 sw_comparator
-xc5 vdd 0 in5 t5 clkd q5 sw_comparator
-xc6 vdd 0 in6 t6 clkd q6 sw_comparator
-xc7 vdd 0 in7 t7 clkd q7 sw_comparator
-xc8 vdd 0 in8 t8 clkd q8 sw_comparator
-xc9 vdd 0 in9 t9 clkd q9 sw_comparator
-xc10 vdd 0 in10 t10 clkd q10 sw_comparator
-xc11 vdd 0 in11 t11 clkd q11 sw_comparator
-xc12 vdd 0 in12 t12 clkd q12 sw_comparator
-xc13 vdd 0 in13 t13 clkd q13 sw_comparator
-xc14 vdd 0 in14 t14 clkd q14 sw_comparator
-xc15 vdd 0 in15 t15 clkd q15 sw_comparator
+xc1 vdd 0 in1 t1 clkd q1 x1 x1 sw_comparator
+xc2 vdd 0 in2 t2 clkd q2 x2 x2 sw_comparator
+xc3 vdd 0 in3 t3 clkd q3 x3 x3 sw_comparator
+xc4 vdd 0 in4 t4 clkd q4 x4 x4 sw_comparator
+xc5 vdd 0 in5 t5 clkd q5 x5 x5 sw_comparator
+xc6 vdd 0 in6 t6 clkd q6 x6 x6 sw_comparator
+xc7 vdd 0 in7 t7 clkd q7 x7 x7 sw_comparator
+xc8 vdd 0 in8 t8 clkd q8 x8 x8 sw_comparator
+xc9 vdd 0 in9 t9 clkd q9 x9 x9 sw_comparator
+xc10 vdd 0 in10 t10 clkd q10 x10 x10 sw_comparator
+xc11 vdd 0 in11 t11 clkd q11 x11 x11 sw_comparator
+xc12 vdd 0 in12 t12 clkd q12 x12 x12 sw_comparator
+xc13 vdd 0 in13 t13 clkd q13 x13 x13 sw_comparator
+xc14 vdd 0 in14 t14 clkd q14 x14 x14 sw_comparator
+xc15 vdd 0 in15 t15 clkd q15 x15 x15 sw_comparator
 cq1 q1 0 5f
 cq2 q2 0 5f
 cq3 q3 0 5f
@@ -89,65 +88,94 @@ cq15 q15 0 5f
 
 .control
 set num_threads=1
-* operating point by 3 us of transient from the reference's node sets, which are its solution at
-* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
+* operating point by 3 us of transient from the reference's node sets, because Newton iteration from
+* them fails with the array attached and gmin stepping can land on a latched bias
 optran 0 0 0 10n 3u 0
 save i(vin1) i(vin2) i(vin3) i(vin4) i(vin5) i(vin6) i(vin7) i(vin8) i(vin9) i(vin10) i(vin11)
 + i(vin12) i(vin13) i(vin14) i(vin15) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
-* each probe is applied 10 ns after an edge and read 10 ns after the fourth edge, past the comparator latency
+* every probe follows one cycle at the approach level, below or above the probe, so that the
+* comparator's last decision is known; levels change 6 ns after an edge and q is read 5 ns after
+* the edge that decides
+let half = vdd/2
 let low = vector(15)
 let high = vector(15)
-let k = 0
-while k < 15
-  let low[k] = vref + (k - 7)*20m - span
-  let high[k] = vref + (k - 7)*20m + span
-  let k = k + 1
-end
-let half = vdd/2
-let when = t0 + settle_edges*period + 10n
+let edge = settle_edges
+let when = t0 + edge*period + 6n
 stop when time > $&when
 tran 0.05n $&stop_time 0 1n
 
-let probe = 0
-while probe < probes
+let direction = 0
+while direction < 2
   let k = 0
   while k < 15
-    let number = k + 1
-    let middle = (low[k] + high[k])/2
-    alter vin$&number dc = $&middle
+    let low[k] = vref + (k - 7)*20m - span
+    let high[k] = vref + (k - 7)*20m + span
     let k = k + 1
   end
-  let when = when + probe_edges*period
-  delete all
-  stop when time > $&when
-  resume
-  let last = length(time) - 1
+  let side = 2*direction - 1
+  let probe = 0
+  while probe < probes
+    let k = 0
+    while k < 15
+      let number = k + 1
+      let level = (low[k] + high[k])/2 + side*approach
+      alter vin$&number dc = $&level
+      let k = k + 1
+    end
+    let edge = edge + 1
+    let when = t0 + edge*period + 6n
+    delete all
+    stop when time > $&when
+    resume
+    let k = 0
+    while k < 15
+      let number = k + 1
+      let middle = (low[k] + high[k])/2
+      alter vin$&number dc = $&middle
+      let k = k + 1
+    end
+    let edge = edge + 1
+    let when = t0 + edge*period + 5n
+    delete all
+    stop when time > $&when
+    resume
+    let last = length(time) - 1
+    let k = 0
+    while k < 15
+      let number = k + 1
+      let middle = (low[k] + high[k])/2
+      let decision = v(q$&number)[last]
+      if decision > half
+        let high[k] = middle
+      else
+        let low[k] = middle
+      end
+      let k = k + 1
+    end
+    let when = when + 1n
+    delete all
+    stop when time > $&when
+    resume
+    let probe = probe + 1
+  end
+
+  * trip points and the taps over the last probe
+  let from = when - 2*period
   let k = 0
   while k < 15
     let number = k + 1
-    let middle = (low[k] + high[k])/2
-    let decision = v(q$&number)[last]
-    if decision > half
-      let high[k] = middle
+    let trip = (low[k] + high[k])/2
+    meas tran tap avg v(t$&number) from=$&from to=$&when
+    if direction eq 0
+      echo "trip $&number = $&trip tap = $&tap from below"
     else
-      let low[k] = middle
+      echo "trip $&number = $&trip tap = $&tap from above"
     end
     let k = k + 1
   end
-  let probe = probe + 1
-end
-
-* trip points, and taps averaged over the last probe, since hunting comparators ripple the ladder
-let from = when - probe_edges*period
-let k = 0
-while k < 15
-  let number = k + 1
-  let trip = (low[k] + high[k])/2
-  meas tran tap avg v(t$&number) from=$&from to=$&when
-  echo "trip $&number = $&trip tap = $&tap"
-  let k = k + 1
+  let direction = direction + 1
 end
 echo "search probes = $&probes span = $&span vref = $&vref"
 

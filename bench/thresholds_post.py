@@ -13,23 +13,33 @@ from measure import MeasureError, dnl, read_fields  # noqa: E402
 LSB = 20e-3
 
 
+DIRECTIONS = ("below", "above")
+
+
 def read_trips(log_path):
+    """Trip points and taps of the 15 comparators, found from below and from above."""
     try:
         with open(log_path) as handle:
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {log_path}: {error}") from error
-    trips, taps = {}, {}
-    for number, trip, tap in re.findall(r"^trip (\d+) = (\S+) tap = (\S+)", text, re.MULTILINE):
+    found = {direction: ({}, {}) for direction in DIRECTIONS}
+    pattern = r"^trip (\d+) = (\S+) tap = (\S+) from (below|above)"
+    for number, trip, tap, direction in re.findall(pattern, text, re.MULTILINE):
+        trips, taps = found[direction]
         try:
             trips[int(number)] = float(trip)
             taps[int(number)] = float(tap)
         except ValueError as error:
             raise MeasureError(f"unparsed trip line for comparator {number}") from error
-    missing = [number for number in range(1, 16) if number not in trips]
-    if missing:
-        raise MeasureError(f"no trip point for comparators {missing}")
-    return np.array([trips[n] for n in range(1, 16)]), np.array([taps[n] for n in range(1, 16)])
+    result = {}
+    for direction, (trips, taps) in found.items():
+        missing = [number for number in range(1, 16) if number not in trips]
+        if missing:
+            raise MeasureError(f"no trip point from {direction} for comparators {missing}")
+        result[direction] = (np.array([trips[n] for n in range(1, 16)]),
+                             np.array([taps[n] for n in range(1, 16)]))
+    return result
 
 
 def edge_hits(trips, vref, span, margin=0.1e-3):
@@ -40,19 +50,29 @@ def edge_hits(trips, vref, span, margin=0.1e-3):
 
 def main(folder):
     log = os.path.join(folder, "run.log")
-    trips, taps = read_trips(log)
+    searches = read_trips(log)
     search = read_fields(log, "search")
-    hits = edge_hits(trips, search["vref"], search["span"])
-    if hits:
-        raise MeasureError(f"comparators {hits} trip outside the search range")
-    values, missing = dnl(trips)
-    for number in range(15):
-        print(f"comparator {number + 1}: trip {trips[number] * 1e3:.3f} mV, tap {taps[number] * 1e3:.3f} mV")
-    print(f"offset_mv = {(trips[7] - taps[7]) * 1e3:.4f}")
-    print(f"dnl_lsb = {np.max(np.abs(values)):.4f}")
-    print(f"missing_codes = {missing}")
     ideal = search["vref"] + LSB * (np.arange(15) - 7)
-    print(f"window_error_lsb = {np.max(np.abs(trips - ideal)) / LSB:.4f}")
+    offsets, dnls, missing, window = [], [], [], []
+    for direction in DIRECTIONS:
+        trips, taps = searches[direction]
+        hits = edge_hits(trips, search["vref"], search["span"])
+        if hits:
+            raise MeasureError(f"comparators {hits} trip outside the search range from {direction}")
+        values, count = dnl(trips)
+        offsets.append(trips[7] - taps[7])
+        dnls.append(np.max(np.abs(values)))
+        missing.append(count)
+        window.append(np.max(np.abs(trips - ideal)))
+        for number in range(15):
+            print(f"comparator {number + 1} from {direction}: trip {trips[number] * 1e3:.3f} mV, "
+                  f"tap {taps[number] * 1e3:.3f} mV")
+    below, above = searches["below"][0], searches["above"][0]
+    print(f"offset_mv = {max(offsets, key=abs) * 1e3:.4f}")
+    print(f"dnl_lsb = {max(dnls):.4f}")
+    print(f"missing_codes = {max(missing)}")
+    print(f"window_error_lsb = {max(window) / LSB:.4f}")
+    print(f"hysteresis_mv = {np.max(np.abs(below - above)) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,19 +1,30 @@
-# generates cells/sw_comparator.sch, or the file named as its argument: tclsh cells/sw_comparator.tcl [output] [name=value ...]
+# types out cells/sw_comparator.sch, or the file named as its argument: tclsh cells/sw_comparator.tcl [output] [name=value ...]
 
 set output [file join [file dirname [info script]] sw_comparator.sch]
 set sizes {
-    input_length 123
-    feedback_length 150.8
-    feedback_cap 15
-    miller_cap 14
-    limit_length 6
-    limit_ratio 2.5
-    first_n_width 2
-    first_n_length 10
-    first_p_width 7
-    first_p_length 8.57
-    second_length 0.35
-    stack_length 0.5
+    input_length 112.8
+    feedback_length 155.8
+    input_cap 18.2
+    first_n_width 4
+    first_n_length 5
+    first_p_width 12
+    first_p_length 5
+    middle_n_width 0.42
+    middle_p_width 1.0
+    middle_length 4.3
+    reset_n_width 0.75
+    reset_p_width 1.8
+    reset_length 2.4
+    servo_n_width 0.42
+    servo_p_width 1.0
+    servo_length 4.3
+    load_n_width 0.42
+    load_p_width 1.0
+    load_length 4
+    integrator_n_width 3
+    integrator_p_width 9
+    integrator_length 1
+    integrator_cap 66
 }
 foreach argument $argv {
     if {[regexp {^([a-z_]+)=(.+)$} $argument -> name value]} {
@@ -30,6 +41,8 @@ dict with sizes {}
 
 set lines {}
 set label_count 0
+set column 0
+set row 0
 proc emit {text} {
     global lines
     lappend lines $text
@@ -45,16 +58,27 @@ proc note {x y text} {
     emit "T {$text} $x $y 0 0 0.2 0.2 {}"
 }
 
-proc place {column row} {
-    return [list [expr {$column * 400}] [expr {$row * 100}]]
+# each device takes the next place in a column of its group
+proc group {title} {
+    global column row
+    incr column
+    set row 0
+    note [expr {$column * 500}] -100 $title
+}
+
+proc next_place {} {
+    global column row
+    set place [list [expr {$column * 500}] [expr {$row * 120}]]
+    incr row
+    return $place
 }
 
 # junction areas and perimeters as the kit's symbols compute them
 set junctions {nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 
-proc mos {model name width length drain gate source bulk column row reason} {
+proc mos {model name width length drain gate source bulk reason} {
     global junctions
-    lassign [place $column $row] x y
+    lassign [next_place] x y
     emit "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$length W=$width $junctions model=$model spiceprefix=X}"
     if {[string match n* $model]} {
         label [expr {$x + 20}] [expr {$y - 30}] $drain
@@ -72,8 +96,8 @@ proc nmos {args} { mos nfet_01v8 {*}[linsert $args 6 VSS] }
 proc pmos {args} { mos pfet_01v8 {*}[linsert $args 6 VDD] }
 proc plvt {args} { mos pfet_01v8_lvt {*}[linsert $args 6 VDD] }
 
-proc resistor {name length top bottom column row reason} {
-    lassign [place $column $row] x y
+proc resistor {name length top bottom reason} {
+    lassign [next_place] x y
     emit "C {sky130_fd_pr/res_high_po_1p41.sym} $x $y 0 0 {name=$name L=$length model=res_high_po_1p41 spiceprefix=X mult=1}"
     label $x [expr {$y - 30}] $top
     label $x [expr {$y + 30}] $bottom
@@ -81,19 +105,41 @@ proc resistor {name length top bottom column row reason} {
     note [expr {$x + 40}] [expr {$y - 20}] $reason
 }
 
-proc mim {name side top bottom column row reason} {
-    lassign [place $column $row] x y
+proc mim {name side top bottom reason} {
+    lassign [next_place] x y
     emit "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name W=$side L=$side MF=1 model=cap_mim_m3_1 spiceprefix=X}"
     label $x [expr {$y - 30}] $top
     label $x [expr {$y + 30}] $bottom
     note [expr {$x + 40}] [expr {$y - 20}] $reason
 }
 
-proc wire_load {name net value column row} {
-    lassign [place $column $row] x y
+proc wire_load {name net value} {
+    lassign [next_place] x y
     emit "C {devices/capa.sym} $x $y 0 0 {name=$name m=1 value=$value}"
     label $x [expr {$y - 30}] $net
     label $x [expr {$y + 30}] VSS
+}
+
+# a tri-state inverter: input devices next to the rails and enable devices next to the output, so the
+# large input gates see no swing of an inner node when the enables switch
+proc tristate {prefix input output enable enable_bar n_width p_width length reason} {
+    plvt ${prefix}P $p_width $length ${prefix}_PT $input VDD $reason
+    pmos ${prefix}PE 1.68 0.15 $output $enable_bar ${prefix}_PT "enable"
+    nmos ${prefix}NE 0.84 0.15 $output $enable ${prefix}_NB "enable"
+    nmos ${prefix}N $n_width $length ${prefix}_NB $input VSS "ratio of the arm inverters"
+}
+
+# a clocked tri-state inverter of short devices, for the logic that follows the pair
+proc logic_tristate {prefix input output enable enable_bar} {
+    pmos ${prefix}PE 0.84 0.15 ${prefix}_PT $enable_bar VDD "enable"
+    pmos ${prefix}P 0.84 0.15 $output $input ${prefix}_PT "twice n width for equal edges"
+    nmos ${prefix}N 0.42 0.15 $output $input ${prefix}_NB "minimum size"
+    nmos ${prefix}NE 0.42 0.15 ${prefix}_NB $enable VSS "enable"
+}
+
+proc inverter {prefix input output {reason "minimum size"}} {
+    pmos ${prefix}P 0.84 0.15 $output $input VDD "twice n width for equal edges"
+    nmos ${prefix}N 0.42 0.15 $output $input VSS $reason
 }
 
 emit "v {xschem version=3.4.5 file_version=1.2
@@ -106,93 +152,104 @@ emit "S {}"
 emit "E {}"
 
 # ports
-set row -6
-foreach {symbol net} {iopin VDD iopin VSS ipin VIN ipin VT ipin CLK opin Q} {
-    incr row
-    lassign [place -1 $row] x y
-    emit "C {devices/$symbol.sym} $x $y 0 0 {name=p[expr {$row + 6}] lab=$net}"
+set port 0
+foreach {symbol net} {iopin VDD iopin VSS ipin VIN ipin VT ipin CLK opin Q opin VXO ipin VX} {
+    emit "C {devices/$symbol.sym} -400 [expr {$port * 100}] 0 0 {name=p[incr port] lab=$net}"
 }
 
-# summing networks
-note 0 -1300 "summing networks, a = 0.55"
-resistor RINP $input_length VIN VP 0 -12 "28.6k, tau 7 ns at ss with the inverter gates"
-resistor RFBP $feedback_length VX VP 0 -10 "35k against r_in sets a"
-resistor RINN $input_length VT VN 1 -12 "equal to rinp"
-resistor RFBN $feedback_length VX VN 1 -10 "equal to rfbp"
-mim CFBP $feedback_cap VX VP 2 -12 "r_fb c_fb near r_in c_gate, so vx reaches vp without the network lag"
-mim CFBN $feedback_cap VX VN 2 -10 "equal to cfbp"
+set ratio [format %.3f [expr {$feedback_length / ($input_length + $feedback_length)}]]
+group "summing networks, a = $ratio"
+resistor RINP $input_length VIN VP "about 26k, summing node tau near 15 ns with the inverter gate"
+resistor RFBP $feedback_length VX VP "r_fb against r_in sets a"
+mim CINP $input_cap VP VIN "c_in / (c_in + c_gate) = a, so vp follows a step of vin at once"
+resistor RINN $input_length VT VN "equal to rinp"
+resistor RFBN $feedback_length VX VN "equal to rfbp"
+mim CINN $input_cap VN VT "equal to cinp"
 
-# threshold inverters
-note 0 -800 "threshold inverters"
-nmos MINV1N $first_n_width $first_n_length VPB VP VSS 0 -6 "20 um2 for offset"
-plvt MINV1P $first_p_width $first_p_length VPB VP VDD 0 -7 "60 um2 for offset, lvt puts vm near the common mode"
-nmos MINV3N $first_n_width $first_n_length VNB VN VSS 1 -6 "equal to minv1n"
-plvt MINV3P $first_p_width $first_p_length VNB VN VDD 1 -7 "equal to minv1p"
-nmos MINV2N 0.42 0.15 VP1 VPB VSS 2 -6 "minimum size"
-plvt MINV2P 0.84 $second_length VP1 VPB VDD 2 -7 "lvt trips near the midpoint of the slow vpb"
-nmos MINV4N 0.42 0.15 VN1 VNB VSS 3 -6 "equal to minv2n"
-plvt MINV4P 0.84 $second_length VN1 VNB VDD 3 -7 "equal to minv2p"
+group "arm inverters"
+nmos MINV1N $first_n_width $first_n_length VPA VP VSS "20 um2 for offset, short enough for 120 uS at 11 uA"
+plvt MINV1P $first_p_width $first_p_length VPA VP VDD "60 um2 for offset, lvt puts vm near the common mode"
+nmos MINV3N $first_n_width $first_n_length VNA VN VSS "equal to minv1n"
+plvt MINV3P $first_p_width $first_p_length VNA VN VDD "equal to minv1p"
 
-# crisp complements for the servo
-pmos MVP1P 0.84 0.15 VP1N VP1 VDD 2 -4 "twice n width for equal edges"
-nmos MVP1N 0.42 0.15 VP1N VP1 VSS 2 -3 "minimum size"
-pmos MVN1P 0.84 0.15 VN1N VN1 VDD 3 -4 "equal to mvp1p"
-nmos MVN1N 0.42 0.15 VN1N VN1 VSS 3 -3 "equal to mvp1n"
+group "local clock"
+pmos MCKP 1.68 0.15 CLKB CLK VDD "drives eight enables"
+nmos MCKN 0.84 0.15 CLKB CLK VSS "half the pfet width"
 
-# servo: vxs moves while both sides agree and holds once they differ
-note 0 -300 "servo"
-pmos MUP1 0.42 0.15 UPA VP1N VDD 0 -2 "minimum size"
-pmos MUP2 0.42 0.15 UPB VN1N UPA 0 -1 "minimum size"
-pmos MUPL 0.42 $limit_length VXS VSS UPB 0 0 "long channel sets the slew of vx"
-nmos MDN1 0.42 0.15 DNA VP1N VSS 1 1 "minimum size"
-nmos MDN2 0.42 0.15 DNB VN1N DNA 1 0 "minimum size"
-nmos MDNL 0.42 [expr {$limit_length * $limit_ratio}] VXS VDD DNB 1 -1 "2.5 times mupl, so vx slews alike both ways"
-nmos MINTN 1 0.5 VX VXS VSS 3 1 "integrator inverter, drives the summing current"
-pmos MINTP 2 0.5 VX VXS VDD 3 0 "twice mintn for a centred swing"
-mim CINT $miller_cap VXS VX 4 0 "miller capacitor, holds vx while the comparison stands"
+group "arm reset while clk is high"
+tristate MRSP VPA VPA CLK CLKB $reset_n_width $reset_p_width $reset_length "1.8 um2 a device, strong enough to clear a rail in 10 ns at ss"
+tristate MRSN VNA VNA CLK CLKB $reset_n_width $reset_p_width $reset_length "equal to mrsp"
 
-# decision: c-element of vp1 and vn1n follows vp1 while the sides differ and holds while they agree
-note 0 700 "decision"
-pmos MDECP1 0.84 0.15 DECT VP1 VDD 0 8 "twice n width for equal edges"
-pmos MDECP2 0.84 0.15 DECN VN1N DECT 0 9 "equal to mdecp1"
-nmos MDECN2 0.42 0.15 DECN VN1N DECB 0 10 "minimum size"
-nmos MDECN1 0.42 0.15 DECB VP1 VSS 0 11 "minimum size"
-pmos MDECIP 0.84 0.15 DEC DECN VDD 1 8 "twice n width for equal edges"
-nmos MDECIN 0.42 0.15 DEC DECN VSS 1 9 "minimum size"
-pmos MDECKP 0.42 2 DECN DEC VDD 2 8 "weak keeper, loses to the stacks"
-nmos MDECKN 0.42 2 DECN DEC VSS 2 9 "weak keeper"
+# without a load an arm has a dc gain near 400 while clk is held low, and the servo then rings
+group "weak arm loads, always on"
+plvt MLDPP $load_p_width $load_length VPA VPA VDD "diode load, arm gain near 10 while clk is held low"
+nmos MLDPN $load_n_width $load_length VPA VPA VSS "ratio of the arm inverters"
+plvt MLDNP $load_p_width $load_length VNA VNA VDD "equal to mldpp"
+nmos MLDNN $load_n_width $load_length VNA VNA VSS "equal to mldpn"
 
-# clock
-pmos MCLKP 0.84 0.15 CLKB CLK VDD 3 8 "local clock inverter"
-nmos MCLKN 0.42 0.15 CLKB CLK VSS 3 9 "minimum size"
+group "arm outputs onto the pair while clk is low"
+tristate MINV2 VPA DP CLKB CLK $reset_n_width $reset_p_width $reset_length "same as the reset, so it trips at the reset level at every corner"
+tristate MINV4 VNA DN CLKB CLK $reset_n_width $reset_p_width $reset_length "equal to minv2"
 
-# master, transparent while clk is low
-note 0 1200 "master and slave"
-pmos MMAP1 0.84 0.15 MAT CLK VDD 0 13 "enable"
-pmos MMAP2 0.84 0.15 MAN DEC MAT 0 14 "tri-state inverter of dec"
-nmos MMAN2 0.42 0.15 MAN DEC MAB 0 15 "tri-state inverter of dec"
-nmos MMAN1 0.42 0.15 MAB CLKB VSS 0 16 "enable"
-pmos MMAIP 0.84 0.15 MAS MAN VDD 1 13 "twice n width for equal edges"
-nmos MMAIN 0.42 0.15 MAS MAN VSS 1 14 "minimum size"
-pmos MMAKP 0.42 2 MAN MAS VDD 2 13 "weak keeper"
-nmos MMAKN 0.42 2 MAN MAS VSS 2 14 "weak keeper"
+group "servo on the reference arm"
+tristate MSRV VNA VXS CLKB CLK $servo_n_width $servo_p_width $servo_length "weak, with c_int sets the crossover below 1 MHz while clk is held low"
+nmos MSRVDN $servo_n_width $servo_length VSS VPA VSS "gate load on vpa equal to msrvn"
+plvt MSRVDP $servo_p_width $servo_length VDD VPA VDD "gate load on vpa equal to msrvp"
+nmos MINTN $integrator_n_width $integrator_length VXO VXS VSS "gm near 150 uS keeps vx within 40 mV over a full-window step"
+pmos MINTP $integrator_p_width $integrator_length VXO VXS VDD "three times mintn, sources 40 uA with vx 0.3 v below vdd at ff"
+mim CINT $integrator_cap VXS VXO "8.7 pF, servo crossover below 1 MHz with clk held low, far under the buffer"
+note [expr {$column * 500}] [expr {$row * 120}] "vxo and vx are joined in the array, and apart only where a testbench opens the servo loop"
 
-# slave, transparent while clk is high
-pmos MSLP1 0.84 0.15 SLT CLKB VDD 3 13 "enable"
-pmos MSLP2 0.84 0.15 SLN MAS SLT 3 14 "tri-state inverter of the master"
-nmos MSLN2 0.42 0.15 SLN MAS SLB 3 15 "tri-state inverter of the master"
-nmos MSLN1 0.42 0.15 SLB CLK VSS 3 16 "enable"
-pmos MSLIP 0.84 0.15 Q SLN VDD 4 13 "drives q to the encoder"
-nmos MSLIN 0.42 0.15 Q SLN VSS 4 14 "minimum size"
-pmos MSLKP 0.42 2 SLN Q VDD 5 13 "weak keeper"
-nmos MSLKN 0.42 2 SLN Q VSS 5 14 "weak keeper"
+group "regenerative pair while clk is high"
+logic_tristate MPRP DN DP CLK CLKB
+logic_tristate MPRN DP DN CLK CLKB
 
-# estimated wire loads until the cell is drawn
-note 2400 -1300 "estimated wire loads"
-set column 6
-foreach {net value} {VP 5f VN 5f VX 8f VXS 3f VP1 2f VN1 2f DECN 2f DEC 2f Q 3f} {
-    wire_load C$net $net $value $column -12
-    incr column
+group "pair equalised for a few ns after the falling edge"
+proc slow_inverter {prefix input output} {
+    pmos ${prefix}P 0.84 1 $output $input VDD "long channel, about 1 ns a stage"
+    nmos ${prefix}N 0.42 1 $output $input VSS "long channel"
+}
+slow_inverter MDL1 CLK CD1
+slow_inverter MDL2 CD1 CD2
+slow_inverter MDL3 CD2 CD3
+pmos MEQP1 0.84 0.15 EQT CLK VDD "nor of clk and delayed clkb"
+pmos MEQP2 0.84 0.15 EQ CD3 EQT "series with meqp1"
+nmos MEQN1 0.42 0.15 EQ CLK VSS "minimum size"
+nmos MEQN2 0.42 0.15 EQ CD3 VSS "minimum size"
+inverter MEQI EQ EQB
+nmos MEQTN 0.84 0.15 DP EQ DN "shorts dp to dn, so no decision outlives its cycle"
+pmos MEQTP 1.68 0.15 DP EQB DN "parallel to meqtn"
+
+# dpb and dnb start every decision from ground, so no decision kicks the pair towards itself
+group "resolved flag, dp xor dn, low while clk is low"
+logic_tristate MXIP DP DPB CLK CLKB
+logic_tristate MXIN DN DNB CLK CLKB
+nmos MXRP 0.42 0.15 DPB CLKB VSS "precharge while clk is low"
+nmos MXRN 0.42 0.15 DNB CLKB VSS "precharge while clk is low"
+proc nand {prefix first second output} {
+    pmos ${prefix}P1 0.84 0.15 $output $first VDD "twice n width"
+    pmos ${prefix}P2 0.84 0.15 $output $second VDD "parallel to p1"
+    nmos ${prefix}N1 0.42 0.15 $output $first ${prefix}_M "minimum size"
+    nmos ${prefix}N2 0.42 0.15 ${prefix}_M $second VSS "minimum size"
+}
+nand MXA DP DNB XA
+nand MXB DN DPB XB
+nand MXF XA XB FLAG
+
+group "output stage, takes a flagged decision while clk is high"
+nand MEN FLAG CLK ENB
+inverter MENI ENB EN
+pmos MOUTPE 1.68 0.15 MOUT_PT ENB VDD "wide, beats the keeper at ss and -40 C"
+pmos MOUTP 1.68 0.15 QI DNB MOUT_PT "wide, beats the keeper at ss and -40 C"
+nmos MOUTN 0.42 0.15 QI DNB MOUT_NB "minimum size"
+nmos MOUTNE 0.42 0.15 MOUT_NB EN VSS "enable"
+inverter MQ QI Q "drives the encoder input"
+pmos MKP 0.42 4 QI Q VDD "weak keeper, loses to the output tri-state"
+nmos MKN 0.42 4 QI Q VSS "weak keeper"
+
+group "estimated wire loads until the cell is drawn"
+foreach {net value} {VP 5f VN 5f VX 5f VXO 3f VXS 3f VPA 3f VNA 3f DP 2f DN 2f QI 2f Q 3f} {
+    wire_load C$net $net $value
 }
 
 set file [open $output w]

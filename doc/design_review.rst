@@ -183,3 +183,53 @@ The time constant of a summing node is estimated as R_IN in parallel with R_FB, 
      - -123 to -101
 
 The comparator draws more than the plan's 7 uA at ff, and the ff threshold runs miss DNL and show missing codes (signoff/pending).
+
+Review of the static comparator
+-------------------------------
+
+The first cell's servo limit-cycled, so the comparator was redesigned around a servo on the reference arm alone, and the redesign was read again before it was built. The figures in the last column come from the runs named in the text and in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R11
+     - A servo of INV3 and a tri-state inverter driving a held node has two inversions. At power-up with VN 1 mV above the trip point VX runs to VDD, and every code is wrong.
+     - blocks every row
+     - The tri-state inverter drives a Miller integrator (an always-enabled inverter with C_INT from its input VXS to its output VXO), three inversions in all. Its output devices source and sink the summing-network current.
+     - servo_loop, which prints the sign of the low-frequency loop gain beside pm_deg; startup, which prints the VX settling time; ramp_codes at every corner
+   * - R12
+     - At ss after a step from code 4 to 11, INV1 of comparator 11 must slew back from VDD at its trip current before it can settle, which takes over two clocks.
+     - blocks latency at ss
+     - Each arm is reset to its own trip level while CLK is high by a clocked tri-state inverter in unity feedback, W 0.75 by L 2.4 um, strong enough to clear a rail in half a clock at ss.
+     - latency at every corner; the crossing runs at ss and -40 C
+   * - R13
+     - The servo's phase margin left out INV3's output pole. The built cell showed a worse case: with CLK held low INV3's DC gain near 430 made the loop a double integrator, and VX rang from rail to rail.
+     - fails servo_phase_margin
+     - A weak always-on diode load on each arm sets the arm gain near 5 while CLK is held low, and C_INT of 4.4 pF keeps the servos well below the reference buffer's bandwidth, with which the first value of 2.2 pF rang at 4.5 MHz. The trim procedure waits for VX and T(8) after each TRIM change.
+     - servo_loop at every corner (pm_deg); centre_error_trimmed
+   * - R14
+     - A start-up bench that runs CLK through the 1 ms supply ramp costs 25,000 clocks a corner.
+     - blocks the CI budget
+     - The 10 us and 1 ms ramps hold CLK low, and only the 1 us ramp runs CLK, for 4 us after it.
+     - startup at every corner; doc/cpu.md
+   * - R15
+     - INV2, INV4 and the reset inverters of minimum size put 1.4 mV of their trip mismatch on the input at ff, where the arm gain is lowest.
+     - degrades offset_sigma and dnl
+     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt, and the servo's input devices are kept small.
+     - offset_sigma and dnl at every corner over 20 samples
+   * - R16
+     - The compensated divider balanced at tt leaves several millivolts at VP after a full-window step at ss and ff, because MIM and gate capacitance move differently over the corners.
+     - degrades latency
+     - C_IN is balanced at tt. The built cell leaves 16 to 17 mV at ss and ff just after a full-window step, and 2 to 4 mV at the falling edge, so a step that lands 5 mV past an outer transition can take two clocks.
+     - latency at every corner (steps 5 mV past the outer transitions)
+   * - R17
+     - At ff with TRIM 0 and VIN at T(1) the VIN current is about 175 uA, above the 150 uA once stated.
+     - datasheet error
+     - The ports table states up to 180 uA and about 15 pF.
+     - the ports table in README.md; the datasheet when written

@@ -6,21 +6,21 @@
 xclkbuf CLK VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
 
 * comparators
-xc1 VDD VSS VIN T1 CLKD Q1 sw_comparator
-xc2 VDD VSS VIN T2 CLKD Q2 sw_comparator
-xc3 VDD VSS VIN T3 CLKD Q3 sw_comparator
-xc4 VDD VSS VIN T4 CLKD Q4 sw_comparator
-xc5 VDD VSS VIN T5 CLKD Q5 sw_comparator
-xc6 VDD VSS VIN T6 CLKD Q6 sw_comparator
-xc7 VDD VSS VIN T7 CLKD Q7 sw_comparator
-xc8 VDD VSS VIN T8 CLKD Q8 sw_comparator
-xc9 VDD VSS VIN T9 CLKD Q9 sw_comparator
-xc10 VDD VSS VIN T10 CLKD Q10 sw_comparator
-xc11 VDD VSS VIN T11 CLKD Q11 sw_comparator
-xc12 VDD VSS VIN T12 CLKD Q12 sw_comparator
-xc13 VDD VSS VIN T13 CLKD Q13 sw_comparator
-xc14 VDD VSS VIN T14 CLKD Q14 sw_comparator
-xc15 VDD VSS VIN T15 CLKD Q15 sw_comparator
+xc1 VDD VSS VIN T1 CLKD Q1 X1 X1 sw_comparator
+xc2 VDD VSS VIN T2 CLKD Q2 X2 X2 sw_comparator
+xc3 VDD VSS VIN T3 CLKD Q3 X3 X3 sw_comparator
+xc4 VDD VSS VIN T4 CLKD Q4 X4 X4 sw_comparator
+xc5 VDD VSS VIN T5 CLKD Q5 X5 X5 sw_comparator
+xc6 VDD VSS VIN T6 CLKD Q6 X6 X6 sw_comparator
+xc7 VDD VSS VIN T7 CLKD Q7 X7 X7 sw_comparator
+xc8 VDD VSS VIN T8 CLKD Q8 X8 X8 sw_comparator
+xc9 VDD VSS VIN T9 CLKD Q9 X9 X9 sw_comparator
+xc10 VDD VSS VIN T10 CLKD Q10 X10 X10 sw_comparator
+xc11 VDD VSS VIN T11 CLKD Q11 X11 X11 sw_comparator
+xc12 VDD VSS VIN T12 CLKD Q12 X12 X12 sw_comparator
+xc13 VDD VSS VIN T13 CLKD Q13 X13 X13 sw_comparator
+xc14 VDD VSS VIN T14 CLKD Q14 X14 X14 sw_comparator
+xc15 VDD VSS VIN T15 CLKD Q15 X15 X15 sw_comparator
 
 * estimated wire loads, trunks of about 300 um and outputs of about 40 um
 cvin VIN VSS 30f

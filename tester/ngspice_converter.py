@@ -43,13 +43,22 @@ class SimulationError(Exception):
 class NgspiceConverter:
     """Whole converter at one process corner and mismatch sample; supply and temperature can move.
 
-    Each probe applies VIN 10 ns after a rising edge and reads DOUT 10 ns after the fourth
-    edge, because a comparator near balance can take up to three cycles to resolve.
+    Each probe applies VIN 6 ns after a rising edge, and the comparators decide at the next edge.
+    A probe reads the output of comparator 8, which alone makes the 7-to-8 transition, 5 ns after
+    that edge. DOUT would carry the same decision one clock later through the encoder register.
     """
 
-    probe_cycles = 4
+    apply_delay = 6e-9
+    read_delay = 5e-9
     # operating point by transient from the reference's node sets, as in the benches
     operating_point = "optran 0 0 0 10n 3u 0"
+    # waits after a trim change run with the clock stopped, in chunks, until T(8) and the
+    # servo of comparator 8 have settled
+    settle_first_cycles = 25
+    settle_chunk_cycles = 13
+    settle_chunks = 8
+    settle_tap = 0.5e-3
+    settle_servo = 1.0e-3
 
     def __init__(self, folder, header, netlist, vdd, temp, vin, period=40e-9, log_name="session.log"):
         self.folder = folder
@@ -60,6 +69,7 @@ class NgspiceConverter:
         self.trim_code = 16
         self.vin = vin
         self.cycles = 0
+        self.waited = 0.0
         deck = os.path.join(folder, "session.sp")
         with open(header) as handle:
             # temperature is set by option before each run, so the header's .temp goes
@@ -73,7 +83,8 @@ class NgspiceConverter:
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marker = 0
-        self.command("set num_threads=1", self.operating_point, "save v(dout0) v(dout1) v(dout2) v(dout3)")
+        self.command("set num_threads=1", self.operating_point,
+                     "save v(xdut.q8) v(xdut.xcore.t8) v(xdut.xcore.xarray.x8)")
         self.start()
 
     def command(self, *lines):
@@ -106,23 +117,22 @@ class NgspiceConverter:
     def start(self):
         """A new transient from the operating point at the present supply and temperature.
 
-        The operating point is found with VIN parked 300 mV above the window, where no comparator
-        hunts, which makes the transient operating point cheap. VIN then moves to its resting
-        level for four cycles, the latency of a full-window step.
+        The operating point is found with VIN parked 300 mV above the window. VIN then moves to
+        its resting level for four cycles, past the latency of a full-window step.
         """
         self.edge_index = 0
         self.running = False
         self.command(f"option temp={self.temp}")
-        self.run_to(self.edge(2) + 10e-9)
+        self.run_to(self.edge(2) + self.apply_delay)
         self.command(f"alter vinput dc = {self.vin:.7f}")
         self.advance(4)
 
     def run_to(self, when):
-        lines = ["delete all", f"stop when time > {when:.6e}"]
+        lines = ["delete all", f"stop when time > {when:.9e}"]
         if self.running:
             lines.append("resume")
         else:
-            lines.append("tran 0.05n 1m 0 1n")
+            lines.append("tran 0.05n 1m 0 5n")
         text = self.command(*lines)
         if not self.running:
             match = re.search(r"TEMP = (\S+)", text)
@@ -131,32 +141,48 @@ class NgspiceConverter:
         self.running = True
         self.edge_index = int((when - self.t0) // self.period)
 
-    def read_code(self):
-        half = 0.5 * self.vdd
+    def read_decision(self):
+        """1 where comparator 8 finds VIN above its threshold, 0 below, None between the rails."""
         text = self.command(
             "let last = length(time) - 1",
-            "let bit0 = v(dout0)[last]",
-            "let bit1 = v(dout1)[last]",
-            "let bit2 = v(dout2)[last]",
-            "let bit3 = v(dout3)[last]",
-            'echo "@levels $&bit0 $&bit1 $&bit2 $&bit3"',
+            "let decision = v(xdut.q8)[last]",
+            'echo "@decision $&decision"',
         )
-        match = re.search(r"^@levels\s+(.*)$", text, re.MULTILINE)
+        match = re.search(r"^@decision\s+(\S+)$", text, re.MULTILINE)
         if not match:
-            raise SimulationError("no output levels read")
+            raise SimulationError("no output of comparator 8 read")
         try:
-            levels = [float(value) for value in match.group(1).split()]
+            level = float(match.group(1))
         except ValueError as error:
-            raise SimulationError(f"unparsed output levels: {match.group(1)}") from error
-        if len(levels) != 4:
-            raise SimulationError(f"expected 4 output levels, read {levels}")
-        if any(0.1 * self.vdd < level < 0.9 * self.vdd for level in levels):
+            raise SimulationError(f"unparsed output of comparator 8: {match.group(1)}") from error
+        if 0.1 * self.vdd < level < 0.9 * self.vdd:
             return None
-        return sum(1 << bit for bit, level in enumerate(levels) if level > half)
+        return 1 if level > 0.5 * self.vdd else 0
 
     def advance(self, cycles):
         self.cycles += cycles
-        self.run_to(self.edge(self.edge_index + cycles) + 10e-9)
+        self.run_to(self.edge(self.edge_index + cycles) + self.apply_delay)
+
+    def clock(self, running):
+        high = self.vdd if running else 0.0
+        width = 0.5 * self.period - 0.2e-9
+        self.command(f"alter @vclock[pulse] = [ 0 {high} {self.t0 - 0.1e-9:.4e} 0.2n 0.2n "
+                     f"{width:.4e} {self.period:.4e} ]")
+
+    def levels(self):
+        text = self.command(
+            "let last = length(time) - 1",
+            "let tap = v(xdut.xcore.t8)[last]",
+            "let servo = v(xdut.xcore.xarray.x8)[last]",
+            'echo "@settle $&tap $&servo"',
+        )
+        match = re.search(r"^@settle\s+(\S+)\s+(\S+)$", text, re.MULTILINE)
+        if not match:
+            raise SimulationError("no T(8) and VX read")
+        try:
+            return float(match.group(1)), float(match.group(2))
+        except ValueError as error:
+            raise SimulationError(f"unparsed T(8) and VX: {match.group(0)}") from error
 
     def set_trim(self, code):
         self.trim_code = code
@@ -164,13 +190,38 @@ class NgspiceConverter:
         self.command(*lines)
 
     def settle(self, cycles):
+        """Wait with the clock stopped in its low phase until T(8) and VX of comparator 8 rest."""
+        self.run_to(self.edge(self.edge_index) + 0.75 * self.period)
+        self.clock(False)
+        when = self.edge(self.edge_index) + 0.75 * self.period
+        start = when
+        when += self.settle_first_cycles * self.period
+        self.run_to(when)
+        before = self.levels()
+        for _ in range(self.settle_chunks):
+            when += self.settle_chunk_cycles * self.period
+            self.run_to(when)
+            after = self.levels()
+            if (abs(after[0] - before[0]) < self.settle_tap
+                    and abs(after[1] - before[1]) < self.settle_servo):
+                break
+            before = after
+        else:
+            raise SimulationError(f"T(8) and VX still moving {(when - start) * 1e6:.1f} us "
+                                  f"after trim code {self.trim_code}")
+        self.waited += when - start
+        self.clock(True)
         self.advance(cycles)
 
     def code_at(self, vin):
+        """Code 8 where VIN is above the 7-to-8 transition, else 7."""
         self.vin = vin
         self.command(f"alter vinput dc = {vin:.7f}")
-        self.advance(self.probe_cycles)
-        return self.read_code()
+        self.cycles += 1
+        self.run_to(self.edge(self.edge_index + 1) + self.read_delay)
+        decision = self.read_decision()
+        self.run_to(self.edge(self.edge_index) + self.apply_delay)
+        return None if decision is None else 7 + decision
 
     def conditions(self, vdd, temp):
         self.vdd = vdd

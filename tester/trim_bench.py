@@ -15,11 +15,11 @@ from ngspice_converter import NgspiceConverter, SimulationError  # noqa: E402
 
 LSB = 20e-3
 STEP = 5.0e-3
-# the comparator hunts over about 1 mV near balance, so finer steps buy nothing
-RESOLUTION = 1.0e-3
+RESOLUTION = 0.5e-3
+SETTLE_CYCLES = 2
 # the holds only report an error against a 10 mV limit, so they search a wider range more coarsely
 HOLD_SPAN = 8.0e-3
-HOLD_RESOLUTION = 2.0e-3
+HOLD_RESOLUTION = 1.0e-3
 TRIM_SPAN = 16.0e-3
 TRIM_SETTING = (1.8, 27.0)
 HOLD_SETTINGS = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
@@ -38,7 +38,8 @@ def main():
     converter = NgspiceConverter(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                                  vdd=TRIM_SETTING[0], temp=TRIM_SETTING[1], vin=vref)
     try:
-        kept, untrimmed, found = trim.trim(converter, vref, STEP, span=TRIM_SPAN, resolution=RESOLUTION)
+        kept, untrimmed, found = trim.trim(converter, vref, STEP, span=TRIM_SPAN, settle_cycles=SETTLE_CYCLES,
+                                           resolution=RESOLUTION)
         for code in sorted(found):
             print(f"trim {code}: transition {found[code] * 1e3:.2f} mV")
         print(f"kept code = {kept}")
@@ -51,6 +52,7 @@ def main():
         print(f"untrimmed_error_lsb = {(untrimmed - vref) / LSB:.4f}")
         print(f"centre_error_lsb = {worst / LSB:.4f}")
         print(f"session_cycles = {converter.cycles}")
+        print(f"session_clock_stopped_us = {converter.waited * 1e6:.2f}")
     finally:
         converter.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

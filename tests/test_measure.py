@@ -106,15 +106,20 @@ def test_garbled_schedule_fails():
         measure.read_fields(os.path.join(CASES, "garbled_schedule.log"), "schedule")
 
 
-def write_ramp_run(folder, codes, steps, period=40e-9, t0=20e-9, ramp_first=2):
-    """A run folder as the ramp deck leaves it: DOUT after edge k holds codes[k]."""
+def write_ramp_run(folder, codes, steps, period=40e-9, t0=20e-9, ramp_first=2, bump=0.0, bump_edge=None):
+    """A run folder as the ramp deck leaves it: DOUT after edge k holds codes[k].
+
+    T(8) is bump higher at edge bump_edge alone, the other taps are still.
+    """
     time, bits = bit_waves([0] + list(codes), period)
     time = time + t0 - period
     with open(os.path.join(folder, "ramp_wave.txt"), "w") as handle:
-        handle.write("time v(vsource) v(dout0) v(dout1) v(dout2) v(dout3)\n")
+        handle.write("time v(vsource) v(dout0) v(dout1) v(dout2) v(dout3) "
+                     "v(xdut.xcore.t1) v(xdut.xcore.t8) v(xdut.xcore.t15)\n")
         for index, when in enumerate(time):
             levels = " ".join(f"{bit[index]:.3f}" for bit in bits)
-            handle.write(f"{when:.6e} 0.9 {levels}\n")
+            centre = 0.9 + (bump if abs(when - t0 - (bump_edge or -1) * period) < period / 2 else 0.0)
+            handle.write(f"{when:.6e} 0.9 {levels} 0.76 {centre:.6f} 1.04\n")
     ramp_last = ramp_first + 32
     with open(os.path.join(folder, "run.log"), "w") as handle:
         for index, (edge, code) in enumerate(steps):
@@ -151,6 +156,43 @@ def test_ramp_post_counts_a_missing_code(tmp_path, capsys):
     write_ramp_run(str(tmp_path), codes, [(40, 11)])
     ramp_post.main(str(tmp_path))
     assert "bad_codes = 1" in capsys.readouterr().out
+
+
+def test_ramp_post_tap_ripple(tmp_path, capsys):
+    codes = (ramp_codes() + [15] * 3)[:40] + [4, 4, 11, 11, 11, 11]
+    # the hold after the step at edge 37 is sampled at edges 39 and 40, so a bump at 39 is half off the mean
+    write_ramp_run(str(tmp_path), codes, [(37, -1), (40, 11)], bump=0.8e-3, bump_edge=39)
+    ramp_post.main(str(tmp_path))
+    assert "tap_ripple_mv = 0.4000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("first, second", [(0.2e-3, 0.5e-3), (0.5e-3, 0.2e-3)])
+def test_tap_ripple_worst_tap_in_both_orders(first, second):
+    time = np.arange(8) * 40e-9
+    taps = {"a": 0.9 + first * (-1.0) ** np.arange(8), "b": 1.0 + second * (-1.0) ** np.arange(8)}
+    assert measure.tap_ripple(time, taps, [list(time[1:7])]) == pytest.approx(5e-4)
+
+
+def test_tap_ripple_of_a_still_tap_is_zero():
+    time = np.arange(4) * 40e-9
+    assert measure.tap_ripple(time, {"a": np.full(4, 0.9)}, [list(time)]) == 0.0
+
+
+def test_tap_ripple_without_instants_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.tap_ripple(np.arange(4), {"a": np.zeros(4)}, [[1.0]])
+
+
+def test_ramp_post_without_tap_columns_fails(tmp_path):
+    codes = (ramp_codes() + [15] * 3)[:40] + [4, 4, 11, 11, 11, 11]
+    write_ramp_run(str(tmp_path), codes, [(37, -1), (40, 11)])
+    path = os.path.join(str(tmp_path), "ramp_wave.txt")
+    with open(path) as handle:
+        rows = [line.split()[:6] for line in handle]
+    with open(path, "w") as handle:
+        handle.write("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        ramp_post.main(str(tmp_path))
 
 
 def test_ramp_post_without_schedule_fails(tmp_path):

@@ -15,11 +15,14 @@ def ideal_taps(vref=0.9):
     return [vref + (number - 8) * 20e-3 for number in range(1, 16)]
 
 
-def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=()):
+def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=(), above=None, directions=("below", "above")):
+    """A thresholds log; the search from above finds the trips in above, or the same as from below."""
+    found = {"below": trips, "above": trips if above is None else above}
     with open(os.path.join(folder, "run.log"), "w") as handle:
-        for number, (trip, tap) in enumerate(zip(trips, taps), start=1):
-            if number not in skip:
-                handle.write(f"trip {number} = {trip:.7e} tap = {tap:.7e}\n")
+        for direction in directions:
+            for number, (trip, tap) in enumerate(zip(found[direction], taps), start=1):
+                if number not in skip:
+                    handle.write(f"trip {number} = {trip:.7e} tap = {tap:.7e} from {direction}\n")
         handle.write(f"search probes = 12 span = {span} vref = {vref}\n")
 
 
@@ -92,6 +95,35 @@ def test_swapped_transitions_count_a_missing_code(tmp_path, capsys):
     trips[5], trips[6] = trips[6] + 1e-3, trips[5]
     write_log(tmp_path, trips, ideal_taps())
     assert run_post(tmp_path, capsys)["missing_codes"] == 1
+
+
+@pytest.mark.parametrize("shift_below, shift_above", [(1.0e-3, 4.0e-3), (4.0e-3, 1.0e-3)])
+def test_worse_direction_and_hysteresis_in_both_orders(tmp_path, capsys, shift_below, shift_above):
+    taps = ideal_taps()
+    below, above = list(taps), list(taps)
+    below[7] += shift_below
+    above[7] += shift_above
+    found = run_post_with(tmp_path, capsys, below, taps, above)
+    assert found["offset_mv"] == pytest.approx(4.0, abs=1e-3)
+    assert found["hysteresis_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_hysteresis_sign_of_the_band_is_ignored(tmp_path, capsys):
+    taps = ideal_taps()
+    above = list(taps)
+    above[3] -= 2.0e-3
+    assert run_post_with(tmp_path, capsys, taps, taps, above)["hysteresis_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def run_post_with(folder, capsys, below, taps, above):
+    write_log(folder, below, taps, above=above)
+    return run_post(folder, capsys)
+
+
+def test_search_from_one_side_only_fails(tmp_path):
+    write_log(tmp_path, ideal_taps(), ideal_taps(), directions=("below",))
+    with pytest.raises(measure.MeasureError, match="from above"):
+        thresholds_post.main(str(tmp_path))
 
 
 def test_trip_at_the_edge_of_the_search_fails(tmp_path):

@@ -1,6 +1,6 @@
 # speedwindow
 
-speedwindow is the error quantizer of a digital buck controller: a 4-bit window flash ADC on SKY130 at 1.8 V. It compares the feedback node VIN with fifteen thresholds, 20 mV apart and centred on the 0.9 V reference VREF, at 25 MS/s, and returns the code of each sample one clock later. A 5-bit trim, set from pins in production, moves the window centre in steps of about 5 mV. The comparators are digital-in-concept cells built from inverters and a C-element around a res_high_po summing network, with no differential pair. The macro is delivered as a hard block.
+speedwindow is the error quantizer of a digital buck controller: a 4-bit window flash ADC on SKY130 at 1.8 V. It compares the feedback node VIN with fifteen thresholds, 20 mV apart and centred on the 0.9 V reference VREF, at 25 MS/s, and returns the code of each sample one clock later. A 5-bit trim, set from pins in production, moves the window centre in steps of about 5 mV. The comparators are digital-in-concept cells of tri-state inverters, inverters and an XOR around res_high_po summing networks, with no differential pair. Each one holds its summing node VX with a slow servo on its reference arm, so VX, the tap currents and the VIN current are static within a clock. The macro is delivered as a hard block.
 
 ```
  VREF --+--[sw_opamp: V-to-I]--[sw_bias]--- I_REF = VREF / R_REF, mirrored to the ladder ends
@@ -19,7 +19,7 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 | pin | direction | function |
 |---|---|---|
-| VIN | analog in | feedback node, a resistive load of up to 150 uA |
+| VIN | analog in | feedback node, a load of up to 180 uA (at ff, TRIM 0, VIN at T(1)) and about 15 pF, both estimated from the design and not yet measured |
 | VREF | analog in | 0.9 V reference, op-amp gates only |
 | CLK | in | sample clock, the rising edge samples |
 | RST_N | in | active-low reset of the output register |

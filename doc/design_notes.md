@@ -40,7 +40,37 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Unequal servo slew.** The first limiter pair had the nfet at half the pfet length, so VX rose six times faster than it fell. The nfet limiter is now 2.5 times the pfet length.
 
+## Static comparator
+
+**The first cell limit-cycled, and was replaced.** Every entry above under Comparator describes the first cell, whose servo moved VX whenever both arms agreed. With first inverters large enough for the offset row, the arms answered 10 to 20 ns after VP or VN crossed their trip point, so the bang-bang servo overshot and the comparator nearest VIN hunted, rippled the ladder and cost 2.2 CPU seconds a clock. The cell now servos on the reference arm alone, through a tri-state inverter enabled while CLK is low into a Miller integrator (three inversions, so the loop is negative), and VX is static within a clock. Each arm is reset to its own trip level while CLK is high and amplifies while CLK is low, and a clocked cross-coupled pair decides at the rising edge.
+
+**Arm kick when a tri-state inverter enabled.** With the enable devices next to the rails, the inner node between an enable device and a large input device swung by up to 0.5 V at each clock edge, and the input device's gate capacitance coupled that step onto the arm (+113 mV on VNA at tt). The kick depended on the last decision, so it acted as hysteresis. Every tri-state inverter now has its input devices next to the rails and its enable devices next to the output.
+
+**Decision carried into the next cycle.** INV2 and INV4 are long devices, so starting from the rails of the last decision they could not bring DP and DN across each other in 20 ns (DN rose from 0 to only 0.42 V at tt). A transmission gate now shorts DP to DN for about 3 ns after each falling edge, timed by three slow inverters, so every decision starts from equal nodes.
+
+**Arm gain near one.** With every gate on an arm at 1.8 um2 or more, each arm carried over 100 fF, and over 20 ns the arms amplified a 2.9 mV input difference to only 3 mV. The reset inverters and INV2 and INV4 keep the 1.8 um2 that their offset needs, the servo's input devices are small, and INV1 and INV3 were shortened from L = 10 and 8.57 um to 5 um at the same area, which raises their gm from 33 to 120 uS at tt. On one cell with an ideal tap, 16 mismatch seeds gave an offset sigma of 3.3 mV before and 1.7 mV (tt), 2.0 mV (ss) and 2.2 mV (ff) after the change (single-cell runs, not kept in the project). The arms now draw 11.5 uA each at tt.
+
+**Reset too weak to clear a rail.** Reset inverters of W 0.42 by L 4.3 um needed more than a clock to bring an arm back from 1.45 V after a 200 mV input step, and the next decision carried 50 mV of residue. They are now W 0.75 by L 2.4 um (nfet) and W 1.8 by L 2.4 um (lvt pfet), and INV2 and INV4 have the same geometry so that they trip at the reset level at every corner. With different geometries the offset at ff moved by 3 mV.
+
+**Crowbar current in the flag logic.** DP and DN rest near mid-rail while CLK is low, and the XOR inverters and gates drew 13 uA of crowbar current a comparator (31 uA in all at tt). The flag logic is now clocked: the inverters of DP and DN are tri-state inverters enabled while CLK is high, and their outputs are precharged low while CLK is low.
+
+**Flag logic pushed the pair towards the last decision.** The XOR inverters' outputs still held the last decision at the rising edge, and as they moved they kicked DP and DN through their gate capacitance, by about 40 mV, towards the old result. Precharging both outputs low makes the kick common to DP and DN, and the flag is now a NAND of NAND(DP, DNB) and NAND(DN, DPB), which stays low until one side has resolved.
+
+**Output stage that lost to its keeper at ss.** At ss, -40 C and 1.62 V the output tri-state inverter (two regular pfets of 0.84 um in series) lifted QI to only 0.45 V against a keeper of L = 1 um. The keeper is now L = 4 um and the tri-state's pfets are 1.68 um wide.
+
+**Servo that rang with CLK held low.** With CLK held low no arm is reset, and INV3 alone has a DC gain near 430 with its output pole near 0.14 MHz, so the servo loop became a double integrator. VX swung from rail to rail at every corner. Each arm now carries a weak always-on diode-connected inverter (W 0.42 by L 8 um nfet, W 1.0 by L 8 um lvt pfet), which sets the arm's gain near 5 with its pole near 10 MHz while CLK is held low, and C_INT is 2.2 pF. A 9.2 kohm resistor in series with C_INT was tried first, and the loop still rang. By hand arithmetic a zero low enough would have needed a C_INT of over 10 pF with any practical servo transconductance, and the resistor made VX softer.
+
+**Servos ringing with the reference buffer.** With C_INT at 2.2 pF a single cell was stable with CLK held low, but the fifteen cells and the reference together rang at about 4.5 MHz with CLK held low, every tap swinging by up to 20 mV and the ringing taking 6 us to die away (a run of the thresholds circuit at tt with the clock held low, not kept in the project). The servos' crossover near 1 to 2 MHz sat too close to the reference buffer's unity-gain frequency near 5 MHz. C_INT is now 4.4 pF (MIM of 47 um a side), and the same run settled within 0.6 mV in 2 us.
+
+**Divider under-compensated.** After a full-window step VP took only 94% of its share at once at tt and the rest settled with the summing-node time constant, so the first decision after the step could be wrong. C_IN was raised from 17 to 18.2 um a side. The balance still moves with the corner, because MIM capacitance moves more than gate capacitance: right after a full-window step VP - VN is 6 mV off at tt, 16 mV at ss and 17 mV at ff, and 2 to 4 mV remain at the falling edge.
+
+**VX moved by a full-window step.** The VIN network carries up to 4.6 uA more after a full-window step, and the integrator's output impedance turned that into 65 mV on VX. VX is common to both arms, but its move saturated INV2 and INV4 together and shifted the threshold by about 5 mV until the servo brought VX back over several clocks. The integrator devices were made three times wider (W 3 and 9 um at L = 1 um), which halves the move at about 4 uA more supply current. The rest is open and the latency row stays listed.
+
 ## Testbenches
+
+**Step levels a code off.** The ramp bench stepped to 0.85 V and 0.99 V as mid-code 4 and 11, but those levels lie in codes 5 and 12, so the latency figure counted a step that could never hold its expected code. The levels are now VREF - 3.5 LSB and VREF + 3.5 LSB.
+
+**A wrong bias from the direct operating point.** With the static array, Newton iteration from the reference's node sets failed and gmin stepping converged on a latched V-to-I loop (VR at 1.78 V, T(8) at 0.48 V) in the ramp deck, and on the right point in the thresholds deck. The benches keep the transient operating point from the node sets.
 
 **Start-up figure never computed.** The start-up deck formed its settled flag with `>` inside `let`, which ngspice reads as an output redirection, so every case printed an empty settle time. The comparison now uses `gt`, and a case whose last point is still outside the limits reports the whole window instead of a failed measure.
 
