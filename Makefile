@@ -33,6 +33,8 @@ cells/sw_trim_select.sch: cells/sw_trim_select.tcl
 	tclsh $< $@
 cells/sw_comparator.sch: cells/sw_comparator.tcl
 	tclsh $< $@
+cells/sw_opamp.sch: cells/sw_opamp.tcl
+	tclsh $< $@
 
 # encoder for d_cosim; vlnggen takes only .v names, so the sources are copied as such
 $(COSIM): rtl/sw_encoder.sv rtl/sw_encoder_cosim.sv

@@ -28,9 +28,9 @@ iinject 0 t8 dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point by 3 us of transient from the reference's node sets, which are its solution at
-* tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
-optran 0 0 0 10n 3u 0
+* operating point by 8 us of transient from the reference's node sets, because Newton iteration
+* fails with the array attached; after 3 us the bias filter had not settled at ff, and the loop read -14 dB
+optran 0 0 0 10n 8u 0
 save v(drive) v(t8) i(vinject)
 ac dec 40 10 1g
 let tv = -v(drive)/v(t8)

@@ -4,7 +4,7 @@
 .include ../netlist/sw_comparator_array.spice
 
 * case: supply ramp time, reference delay and ramp, reference dip start and length, clock on or off
-.param ramp=1u vref_delay=0 vref_ramp=1n dip_start=1 dip_length=1u clock_on=1 clock_cycles=125
+.param ramp=1u vref_delay=0 vref_ramp=1n dip_start=1 dip_length=1u clock_on=1 clock_cycles=125 clock_delay=20n
 .csparam vref={vref}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -16,7 +16,7 @@ rsource vsource vin 20
 cinput vin 0 2p
 
 * 25 MHz clock whose high level follows the supply, stopped low after its last cycle
-vclock_phase clock_phase 0 pulse(0 1 20n 200p 200p 19.8n 40n {clock_cycles})
+vclock_phase clock_phase 0 pulse(0 1 {clock_delay} 200p 200p 19.8n 40n {clock_cycles})
 bclock clock_drive 0 v = {clock_on}*v(vdd)*v(clock_phase)
 rclock clock_drive clk 100
 
@@ -74,6 +74,12 @@ while case lt 5
   alterparam dip_start = $&dip
   alterparam dip_length = 2u
   alterparam clock_on = $&clock
+  * a stopped clock starts after the run, because every edge of the phase source sets a time point
+  if clock eq 0
+    alterparam clock_delay = 1
+  else
+    alterparam clock_delay = 20n
+  end
   alterparam clock_cycles = $&cycles
   reset
   let finish = ramp
