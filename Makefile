@@ -27,13 +27,13 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
 # regular schematics typed out by their generators
-cells/sw_ladder.sch: cells/sw_ladder.tcl
+cells/sw_ladder.sch: cells/sw_ladder.tcl cells/schematic.tcl
 	tclsh $< $@
-cells/sw_trim_select.sch: cells/sw_trim_select.tcl
+cells/sw_trim_select.sch: cells/sw_trim_select.tcl cells/schematic.tcl
 	tclsh $< $@
-cells/sw_comparator.sch: cells/sw_comparator.tcl
+cells/sw_comparator.sch: cells/sw_comparator.tcl cells/schematic.tcl
 	tclsh $< $@
-cells/sw_opamp.sch: cells/sw_opamp.tcl
+cells/sw_opamp.sch: cells/sw_opamp.tcl cells/schematic.tcl
 	tclsh $< $@
 
 # encoder for d_cosim; vlnggen takes only .v names, so the sources are copied as such

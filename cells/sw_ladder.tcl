@@ -10,24 +10,10 @@ set ladder_width 30
 set trim_segments 32
 set trim_width 6
 
-set lines {}
-proc emit {text} {
-    global lines
-    lappend lines $text
-}
+source [file join [file dirname [info script]] schematic.tcl]
 
 proc pin {symbol x y name label} {
     emit "C {devices/$symbol.sym} $x $y 0 0 {name=$name lab=$label}"
-}
-
-proc label {x y net} {
-    global label_count
-    incr label_count
-    emit "C {devices/lab_pin.sym} $x $y 0 0 {name=l$label_count lab=$net}"
-}
-
-proc note {x y text} {
-    emit "T {$text} $x $y 0 0 0.2 0.2 {}"
 }
 
 proc unit {name x y top bottom} {

@@ -10,25 +10,10 @@ set groups 4
 set low_bits 3
 set high_bits 2
 
-set lines {}
-set label_count 0
-proc emit {text} {
-    global lines
-    lappend lines $text
-}
+source [file join [file dirname [info script]] schematic.tcl]
 
 proc pin {symbol x y name label} {
     emit "C {devices/$symbol.sym} $x $y 0 0 {name=$name lab=$label}"
-}
-
-proc label {x y net} {
-    global label_count
-    incr label_count
-    emit "C {devices/lab_pin.sym} $x $y 0 0 {name=l$label_count lab=$net}"
-}
-
-proc note {x y text} {
-    emit "T {$text} $x $y 0 0 0.2 0.2 {}"
 }
 
 set geometry {ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

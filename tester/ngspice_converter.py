@@ -141,20 +141,27 @@ class NgspiceConverter:
         self.running = True
         self.edge_index = int((when - self.t0) // self.period)
 
+    def last_values(self, *vectors):
+        """The last time point of each vector, as floats."""
+        lines = ["let last = length(time) - 1"]
+        for index, vector in enumerate(vectors):
+            lines.append(f"let value{index} = {vector}[last]")
+        names = " ".join(f"$&value{index}" for index in range(len(vectors)))
+        text = self.command(*lines, f'echo "@values {names}"')
+        match = re.search(r"^@values\s+(.*)$", text, re.MULTILINE)
+        if not match:
+            raise SimulationError(f"no value read of {', '.join(vectors)}")
+        try:
+            values = [float(value) for value in match.group(1).split()]
+        except ValueError as error:
+            raise SimulationError(f"unparsed values of {', '.join(vectors)}: {match.group(1)}") from error
+        if len(values) != len(vectors):
+            raise SimulationError(f"expected {len(vectors)} values, read {match.group(1)}")
+        return values
+
     def read_decision(self):
         """1 where comparator 8 finds VIN above its threshold, 0 below, None between the rails."""
-        text = self.command(
-            "let last = length(time) - 1",
-            "let decision = v(xdut.q8)[last]",
-            'echo "@decision $&decision"',
-        )
-        match = re.search(r"^@decision\s+(\S+)$", text, re.MULTILINE)
-        if not match:
-            raise SimulationError("no output of comparator 8 read")
-        try:
-            level = float(match.group(1))
-        except ValueError as error:
-            raise SimulationError(f"unparsed output of comparator 8: {match.group(1)}") from error
+        level, = self.last_values("v(xdut.q8)")
         if 0.1 * self.vdd < level < 0.9 * self.vdd:
             return None
         return 1 if level > 0.5 * self.vdd else 0
@@ -170,19 +177,7 @@ class NgspiceConverter:
                      f"{width:.4e} {self.period:.4e} ]")
 
     def levels(self):
-        text = self.command(
-            "let last = length(time) - 1",
-            "let tap = v(xdut.xcore.t8)[last]",
-            "let servo = v(xdut.xcore.xarray.x8)[last]",
-            'echo "@settle $&tap $&servo"',
-        )
-        match = re.search(r"^@settle\s+(\S+)\s+(\S+)$", text, re.MULTILINE)
-        if not match:
-            raise SimulationError("no T(8) and VX read")
-        try:
-            return float(match.group(1)), float(match.group(2))
-        except ValueError as error:
-            raise SimulationError(f"unparsed T(8) and VX: {match.group(0)}") from error
+        return self.last_values("v(xdut.xcore.t8)", "v(xdut.xcore.xarray.x8)")
 
     def set_trim(self, code):
         self.trim_code = code

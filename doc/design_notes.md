@@ -16,9 +16,19 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **False loop gain from voltage injection alone.** Injecting voltage alone at PB showed the loop gain rising again above 50 MHz, because the op-amp output impedance is not small against the mirror gates there. The loop testbenches inject voltage and current (Middlebrook's general method).
 
+**Buffer DC loop gain of 26 to 41 dB.** Longer channels alone could not reach 60 dB: the intrinsic gain of nfet_01v8 levels off near 240 at tt, lvt pfets reach only 6 to 40, and the comparators' summing networks (about 4 kohm to the mean VX) leave the second stage little gain. At ff and 125 C the lvt mirror of the old cell sat in triode, because the lvt pfet threshold falls to 0.13 V there, which gave the 25.9 dB. The first stage is now a telescopic cascode (lvt pair with lvt nfet cascodes, wide-swing lvt pfet mirror with regular pfet cascodes), and the class-A sink grew from 24 to 32 NBA units, so a 150 uA load moves T(8) by under 0.9 mV.
+
+**Folded cascode dropped.** A folded-cascode first stage was tried first. With a regular-threshold output device it needed 4 to 5 us to leave the node sets, so the ss reading was lost, and it had a state with a dead mirror along the gmin-stepping path.
+
+**Second operating point of the V-to-I loop.** Where the output pfet M6 is weaker than the NBA-driven sink M7 with PB low, the loop can hold PB low with milliamps in the bias. M6 is kept at W/L = 48, and a DC sweep with PB forced puts the latch point at 0.5 to 0.8 mA.
+
+**False operating points from device bypass.** With a high-gain op-amp in the V-to-I loop, dynamic gmin stepping fails in the bias_loop bench, and true gmin stepping can report a wrong solution (I_REF near 1 mA) as converged, most easily at ss. The final cell converges at the three corners, but a change of 2 C or 10 mV flipped it once. Benches that hold the array start from the node sets with a transient operating point.
+
 ## Ladder and trim selector
 
 **Selector path of 27 kohm a gate at ss.** A transmission gate of 1 um by 1 um lvt devices measured 27 kohm at ss, 1.62 V, -40 C near a 0.85 V tap, where both devices are weak and body-biased. The gates were resized to 3/0.15 um (nfet) and 5/0.35 um (pfet), which gives 6 kohm a gate and 11.5 kohm for two in series.
+
+**Ladder layout.** A top-cell label over metal that exists only in a subcell moves to space in Magic, so metal1 is painted in the top cell under the VSS label. Tap bars of metal1 and metal2 3.6 um tall added 0.66 ohm to a segment, 3.85 mV at T(1) and T(15) with the contacts, so metal3 was added and the bars made 4.6 um tall. Magic 8.3.629's resistance extraction crashes on the res_generic_m1 strap from S16 to T8, so the configuration extracts capacitance only (signoff/pending, ladder_resistance).
 
 **S16 and T8 on one net.** A SPICE subcircuit cannot carry two port names on one net, so labels could not tie the trim-string midpoint to T8. The tie is a kit res_generic_m1 strap of about 0.25 ohm, so both ports remain.
 
@@ -67,6 +77,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 **VX moved by a full-window step.** The VIN network carries up to 4.6 uA more after a full-window step, and the integrator's output impedance turned that into 65 mV on VX. VX is common to both arms, but its move saturated INV2 and INV4 together and shifted the threshold by about 5 mV until the servo brought VX back over several clocks. The integrator devices were made three times wider (W 3 and 9 um at L = 1 um), which halves the move at about 4 uA more supply current. The rest is open and the latency row stays listed.
 
 ## Testbenches
+
+**Start-up cases slowed by a stopped clock.** The start-up bench scales its clock phase source to zero in the cases that hold CLK low, but that source still had 25,000 edges in the 1 ms case, and each edge set a time point, so the case ran for more than 15 minutes at tt. The phase source now starts after the run in those cases, and the whole bench takes 3.5 minutes at tt.
+
+**Buffer loop with an unsettled bias.** After 3 us of transient operating point the bias filter had not settled at ff with the new array, and the buffer's loop gain read -14 dB with no crossover. The bench now takes 8 us.
 
 **Step levels a code off.** The ramp bench stepped to 0.85 V and 0.99 V as mid-code 4 and 11, but those levels lie in codes 5 and 12, so the latency figure counted a step that could never hold its expected code. The levels are now VREF - 3.5 LSB and VREF + 3.5 LSB.
 
