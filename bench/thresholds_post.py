@@ -42,10 +42,15 @@ def read_trips(log_path):
     return result
 
 
-def edge_hits(trips, vref, span, margin=0.1e-3):
-    """Comparators whose search ended at an edge of its range, so the trip lies outside it."""
+def edge_hits(trips, vref, span, probes):
+    """Comparators whose search ended in the last interval at an edge of its range.
+
+    After the probes the trip is the middle of an interval 2 span / 2^probes wide, so a search
+    that never turned lands half an interval from the edge.
+    """
     centres = vref + LSB * (np.arange(15) - 7)
-    return [n + 1 for n in range(15) if abs(trips[n] - centres[n]) > span - margin]
+    limit = span - span / 2 ** probes - 1e-9
+    return [n + 1 for n in range(15) if abs(trips[n] - centres[n]) >= limit]
 
 
 def main(folder):
@@ -56,7 +61,7 @@ def main(folder):
     offsets, dnls, missing, window = [], [], [], []
     for direction in DIRECTIONS:
         trips, taps = searches[direction]
-        hits = edge_hits(trips, search["vref"], search["span"])
+        hits = edge_hits(trips, search["vref"], search["span"], int(search["probes"]))
         if hits:
             raise MeasureError(f"comparators {hits} trip outside the search range from {direction}")
         values, count = dnl(trips)

@@ -15,7 +15,8 @@ def ideal_taps(vref=0.9):
     return [vref + (number - 8) * 20e-3 for number in range(1, 16)]
 
 
-def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=(), above=None, directions=("below", "above")):
+def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=(), above=None, directions=("below", "above"),
+              probes=12):
     """A thresholds log; the search from above finds the trips in above, or the same as from below."""
     found = {"below": trips, "above": trips if above is None else above}
     with open(os.path.join(folder, "run.log"), "w") as handle:
@@ -23,7 +24,7 @@ def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=(), above=None, di
             for number, (trip, tap) in enumerate(zip(found[direction], taps), start=1):
                 if number not in skip:
                     handle.write(f"trip {number} = {trip:.7e} tap = {tap:.7e} from {direction}\n")
-        handle.write(f"search probes = 12 span = {span} vref = {vref}\n")
+        handle.write(f"search probes = {probes} span = {span} vref = {vref}\n")
 
 
 def figures(text):
@@ -118,6 +119,23 @@ def test_hysteresis_sign_of_the_band_is_ignored(tmp_path, capsys):
 def run_post_with(folder, capsys, below, taps, above):
     write_log(folder, below, taps, above=above)
     return run_post(folder, capsys)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_that_never_turned_fails(tmp_path, sign):
+    # seven probes over +-20 mV end 20/128 mV inside the range when every probe went one way
+    trips = ideal_taps()
+    trips[0] += sign * (20e-3 - 20e-3 / 128)
+    write_log(tmp_path, trips, ideal_taps(), span=20e-3, probes=7)
+    with pytest.raises(measure.MeasureError, match="outside the search range"):
+        thresholds_post.main(str(tmp_path))
+
+
+def test_search_one_interval_inside_the_edge_passes(tmp_path, capsys):
+    trips = ideal_taps()
+    trips[0] += 20e-3 - 3 * 20e-3 / 128
+    write_log(tmp_path, trips, ideal_taps(), span=20e-3, probes=7)
+    assert "dnl_lsb" in run_post(tmp_path, capsys)
 
 
 def test_search_from_one_side_only_fails(tmp_path):

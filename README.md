@@ -29,40 +29,34 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The table lists every row of the specification with the figure of the CI run of 2026-12-24 (`make check` on a fresh clone, `signoff run signoff/speedwindow.toml -j 8`, report in build/signoff/speedwindow/report.json). Every figure comes from the schematic, with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout. A row that is not met stands in signoff/pending with its reason.
+The figures come from the CI run of 2026-12-24 on commit 25c037f (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`) where its benches had finished, and otherwise from the bench run alone at each corner with `signoff sim` on the same day, as the last column says. The CI run had finished ramp, ramp40 and thresholds, and 18 of its 60 trim runs, when this table was written, and its full report was not read. Every figure of speedwindow.toml comes from the schematic with estimated wire loads and the drawn ladder's extracted capacitance. The comparator is not drawn yet, so no row that asks for the extracted array is met in full. A row that is not met stands in signoff/pending with its reason.
 
-| row | limit | figure in CI | status |
-|---|---|---|---|
-| ramp_codes_typical | at most 0 codes | 0 codes (at most 0) at tt | met |
-| ramp_codes | at most 0 codes | 7 codes (at most 0) at ff; 3 values from 0 to 7, 1 outside | missed (pending) |
-| latency | at least 1 and at most 1 cycles | 8 cycles (at least 1, at most 1) at ss; 3 values from 4 to 8, 3 outside | missed (pending) |
-| sample_rate | at least 25 MS/s | 25 MS/s (at least 25) at tt; 3 values from 25 to 25 | met |
-| offset_sigma | at most 3 mV | 12.73416 mV (at most 3) at ff, sigma of 20 samples; 3 values from 2.3767 to 12.734, 2 outside | missed (pending) |
-| dnl | at most 0.75 LSB | 1.7297 LSB (at most 0.75) at ff sample 5; 60 values from 0.05 to 1.7297, 30 outside | missed (pending) |
-| missing_codes | at most 0 codes | 5 codes (at most 0) at ff sample 6; 60 values from 0 to 5, 13 outside | missed (pending) |
-| centre_error_trimmed | at most 0.5 LSB | 13 of 60 runs gave no value | no figure from every run (pending) |
-| trim_step_min | at least 4.5 mV | 4.6479 mV (at least 4.5) at tt | met |
-| trim_step_max | at most 6 mV | 5.5028 mV (at most 6) at tt | met |
-| trim_reach_down | at least 70 mV | 81.3385 mV (at least 70) at tt | met |
-| trim_reach_up | at least 70 mV | 76.6572 mV (at least 70) at tt | met |
-| buffer_phase_margin | at least 55 deg | 81.0353 deg (at least 55) at ff; 3 values from 81.035 to 85.178 | met |
-| bias_phase_margin | at least 55 deg | 67.7031 deg (at least 55) at ff; 3 values from 67.703 to 72.014 | met |
-| startup | at most 10 us | 4.53968 us (at most 10) at ss; 3 values from 3.0461 to 4.5397 | met |
-| power | at most 2 mW | 1.49739 mW (at most 2) at tt | met |
-| model_agreement | at most 3 mV | there is no [[bench]] named model_check yet | missed (pending) |
-| logic_bench | at most 0 checks | there is no [[bench]] named logic_bench yet | missed (pending) |
-| logic_reset | at most 0 outputs | there is no [[bench]] named logic_reset yet | missed (pending) |
-| flow_violations | at most 0 violations | there is no [[bench]] named flow yet | missed (pending) |
-| flow_setup_slack | at least 0 ns | there is no [[bench]] named flow yet | missed (pending) |
-| flow_hold_slack | at least 0 ns | there is no [[bench]] named flow yet | missed (pending) |
-| window_error | at most 0.5 LSB | 1.506 LSB (at most 0.5) at tt sample 19; 60 values from 0.3062 to 1.506, 59 outside | missed (pending) |
-| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met |
-| dnl_stretch (stretch) | at most 0.5 LSB | 1.7297 LSB at ff sample 5 | missed |
-| centre_error_untrimmed (stretch) | reported | 13 of 60 runs gave no value | not measured |
+| row | limit | figure | status | source |
+|---|---|---|---|---|
+| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | CI |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not drawn | CI |
+| latency | 1 cycle | 2 cycles at tt and ff, 6 at ss | missed (pending) | CI |
+| sample_rate | at least 25 MS/s | 25 MS/s | met | CI |
+| offset_sigma | at most 3 mV | 12.2 mV at ss, 6.4 at tt, 2.3 at ff | missed (pending) | CI, 20 samples |
+| dnl | at most 0.75 LSB | 2.15 LSB at ss, 1.58 at tt, 0.80 at ff | missed (pending) | CI, 20 samples |
+| missing_codes | at most 0 codes | 5 at ss, 4 at tt, 0 at ff | missed (pending) | CI, 20 samples |
+| window_error (own row) | at most 0.5 LSB | 0.99 LSB at every corner | missed (pending) | CI, 20 samples |
+| centre_error_trimmed | at most 0.5 LSB | 0.10 LSB at tt without mismatch; up to 1.79 LSB in the CI's first runs | missed (pending) | bench alone, CI |
+| trim_step_min, trim_step_max, trim_reach_down, trim_reach_up | 4.5 to 6 mV, at least 70 mV | not measured with the new comparator; its run alone did not finish within 30 minutes on a loaded machine | open | none |
+| buffer_phase_margin | at least 55 deg | 78.6 at tt, 86.0 at ss, 76.4 at ff | met | bench alone |
+| buffer_dc_loop_gain (own row) | at least 60 dB | 69.9 at tt, 69.6 at ss, 59.2 at ff | missed (pending) | bench alone |
+| bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bench alone |
+| servo_phase_margin | at least 55 deg | 66.5 at tt, 75.2 at ss, 72.9 at ff | met | bench alone |
+| startup | at most 10 us | 3.5 at tt, 5.0 at ss, 2.8 at ff | met | bench alone |
+| tap_ripple (own row) | at most 0.5 mV | 1.08 at tt and ss, 0.93 at ff | missed (pending) | CI |
+| power | at most 2 mW | 2.50 mW at tt | missed (pending) | bench alone |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | pending | |
+| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | CI |
+| dnl_stretch (stretch) | at most 0.5 LSB | 2.15 LSB at ss | missed | CI |
 
-Power is 1.50 mW at tt against the plan's budget of 1.66 mW. The planted fault tests/faults/floor_gate_to_vdd.patch is caught by the startup row (20 us at every corner). The CI run took 109 minutes on 8 cores, over the 60 allowed (signoff/pending, ci_time).
+The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS on 2026-12-24). Its layout is in doc/sw_ladder_layout.png.
 
-The CPU time of each bench is in doc/cpu.md, the review of the plan in doc/design_review.rst and the design failures met so far in doc/design_notes.md.
+The comparator works on the schematic at every corner: the ramp returns every code in order at tt, ss and ff, and its servo loop has at least 66 degrees of phase margin. What fails is its threshold in the array with mismatch. One comparator with an ideal tap has an offset sigma of 1.7 to 2.2 mV over 16 seeds, while in the thresholds bench some comparators do not turn until 20 to 30 mV past their taps when they are approached from below. The cause is not found yet, and doc/design_notes.md holds the failures met so far. The CPU time of the benches is in doc/cpu.md.
 
 ## Use
 
