@@ -76,11 +76,12 @@ The tests, which build everything from source, run the measurement code's own te
 
 | folder | contents |
 |---|---|
-| cells | xschem schematics of the leaf cells, and the Tcl generators of the regular ones (comparator, ladder, trim selector) |
+| cells | xschem schematics of the leaf cells, the Tcl generators that type out the comparator, op-amp, ladder and trim selector, and their shared drawing procedures (schematic.tcl) |
+| layout | the Magic Tcl script that draws the ladder, and its make rules |
 | netlist | the SPICE levels above the leaf cells: comparator array, reference, core and macro top, and the encoder's d_cosim wrapper |
 | rtl | the encoder in SystemVerilog, its cosimulation top, and the Yosys script that maps it to sky130_fd_sc_hd |
 | bench | ngspice testbenches and the Python that reads their output |
 | tester | the production trim procedure and the ngspice session that runs it against the transistor-level macro |
-| signoff | the sign-off configuration, its locked limits and the pending list |
+| signoff | the sign-off configurations (the macro, and the drawn ladder alone), the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | doc | design review, design notes and the CPU table |
