@@ -6,15 +6,16 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+DRAWN_NETLISTS := build/netlist/drawn/sw_comparator.spice
 COSIM := build/cosim/sw_encoder_cosim.so
 ENCODER := build/encoder/sw_encoder.spice
 
-.PHONY: all netlists cosim encoder tests signoff check typical clean
+.PHONY: all netlists cosim encoder tests signoff check typical crossings clean
 .DELETE_ON_ERROR:
 
 all: netlists cosim encoder layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(DRAWN_NETLISTS)
 cosim: $(COSIM)
 encoder: $(ENCODER)
 
@@ -25,6 +26,11 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# a drawn cell's schematic for LVS holds no estimated wire loads, which are its only ideal capacitors
+build/netlist/drawn/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	grep -v '^C' $< > $@
 
 # regular schematics typed out by their generators
 cells/sw_ladder.sch: cells/sw_ladder.tcl cells/schematic.tcl
@@ -67,6 +73,27 @@ check: tests signoff
 typical: all
 	signoff sim signoff/speedwindow.toml ramp --corner tt --out build/signoff/typical
 	@grep -E '^(ramp codes|ramp faults|step to)' build/signoff/typical/spec/ramp/tt/post.log
+
+# shortest bench of each block at the crossings of the ranges, outside CI
+CROSSING_CORNERS := ss_rc_typical ff_rc_typical_low_supply ff_rc_low_low_supply ff_rc_high ff_rc_high_low_supply ss_rc_low
+CROSSING_BENCHES := thresholds servo_loop buffer_loop bias_loop ladder_taps
+CROSSING_TRIMMED := servo_loop buffer_loop
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(bench).%)) \
+	$(foreach bench,$(CROSSING_TRIMMED),$(foreach corner,tt ss ff,$(bench).$(corner).trim0 $(bench).$(corner).trim31))
+
+crossings: netlists layout
+	rm -rf build/crossings
+	$(MAKE) -j 2 $(CROSSING_RUNS:%=build/crossings/%.log)
+	python3 bench/crossings.py build/crossings doc/crossings.md
+
+# A run that fails leaves its log for the table and does not stop the others.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-/usr/bin/time -f '%U %S' -o build/crossings/$*.time signoff sim \
+		$(if $(filter ladder_taps.%,$*),bench/crossings_ladder.toml,bench/crossings.toml) \
+		$(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		$(patsubst trim%,--at trim=%,$(word 3,$(subst ., ,$*))) \
+		--samples 0 -j 1 --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

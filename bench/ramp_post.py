@@ -50,9 +50,10 @@ def main(folder):
           f"unknown {faults['unknown']}")
     print(f"bad_codes = {sum(faults.values())}")
 
-    # steps, each 1 ns after a rising edge and held until the next step
+    # steps, each 1 ns after a rising edge and held until the next step; the steps between mid-code 4
+    # and 11 give the latency, the steps to 5 mV past the outer transitions the full-window latency
     step_times, expected = steps
-    worst = 0
+    worst = {"mid": 0, "outer": 0}
     for index, (when, code) in enumerate(zip(step_times, expected)):
         if code < 0:
             continue
@@ -68,8 +69,10 @@ def main(folder):
         else:
             cycles += 1
             print(f"step to code {int(code)} at {when * 1e9:.1f} ns: {cycles} cycles ({shown})")
-        worst = max(worst, cycles)
-    print(f"latency_cycles = {worst}")
+        kind = "outer" if int(code) in (0, 15) else "mid"
+        worst[kind] = max(worst[kind], cycles)
+    print(f"latency_cycles = {worst['mid']}")
+    print(f"full_step_latency_cycles = {worst['outer']}")
 
     # taps at the sampling edges while vin is held: the end of the settling run-in and each step's hold
     edges = [list(range(5, first))] if first > 6 else []

@@ -2,6 +2,9 @@
 .include ../netlist/sw_reference.spice
 
 .param trim=16
+* a trim code moves T8 by about 5 mV, so VIN and the tap check follow the trimmed tap
+.param centre={vref + (trim - 16)*5m}
+.csparam centre={centre}
 
 vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
@@ -14,7 +17,7 @@ vtrim4 trim4 0 {vdd*floor(trim/16)}
 vclock clk 0 dc 0
 
 * input parked on the tap
-vinput vsource 0 dc {vref}
+vinput vsource 0 dc {centre}
 rsource vsource vin 20
 cinput vin 0 2p
 
@@ -48,7 +51,7 @@ let vn_v = v(xcomparator.vn)
 let vna_v = v(xcomparator.vna)
 let vxs_v = v(xcomparator.vxs)
 let t8_v = v(t8)
-let tap_error_mv = (t8_v - v(vref))*1e3
+let tap_error_mv = (t8_v - centre)*1e3
 let vdd_v = v(vdd)
 let probe_high = vn_v + 10m
 set vn_text = "$&vn_v"

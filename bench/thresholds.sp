@@ -2,8 +2,8 @@
 .include ../netlist/sw_reference.spice
 
 .param period=40n t0=20n
-.param settle_edges=3 probes=7 span=20m approach=20m
-.param stop_time={t0 + (settle_edges + 4*probes + 2)*period}
+.param settle_edges=3 probes=6 span=20m approach=20m
+.param stop_time={t0 + (settle_edges + 6*probes + 2)*period}
 .csparam period={period}
 .csparam t0={t0}
 .csparam settle_edges={settle_edges}
@@ -96,8 +96,9 @@ save i(vin1) i(vin2) i(vin3) i(vin4) i(vin5) i(vin6) i(vin7) i(vin8) i(vin9) i(v
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15)
 
 * every probe follows one cycle at the approach level, below or above the probe, so that the
-* comparator's last decision is known; levels change 6 ns after an edge and q is read 5 ns after
-* the edge that decides
+* comparator's last decision is known, and is held for two cycles, so that the second decision sees
+* a settled summing node; levels change 6 ns after an edge and q is read 5 ns after the edge that
+* decides
 let half = vdd/2
 let low = vector(15)
 let high = vector(15)
@@ -106,12 +107,25 @@ let when = t0 + edge*period + 6n
 stop when time > $&when
 tran 0.05n $&stop_time 0 1n
 
+* each search is centred on its own tap, because the comparators' tap currents bow the ladder by
+* more than 15 mV at ss
+let centre = vector(15)
+let from = when - period
+let k = 0
+while k < 15
+  let number = k + 1
+  meas tran level avg v(t$&number) from=$&from to=$&when
+  let centre[k] = level
+  echo "centre $&number = $&level"
+  let k = k + 1
+end
+
 let direction = 0
 while direction < 2
   let k = 0
   while k < 15
-    let low[k] = vref + (k - 7)*20m - span
-    let high[k] = vref + (k - 7)*20m + span
+    let low[k] = centre[k] - span
+    let high[k] = centre[k] + span
     let k = k + 1
   end
   let side = 2*direction - 1
@@ -136,7 +150,7 @@ while direction < 2
       alter vin$&number dc = $&middle
       let k = k + 1
     end
-    let edge = edge + 1
+    let edge = edge + 2
     let when = t0 + edge*period + 5n
     delete all
     stop when time > $&when

@@ -42,13 +42,28 @@ def read_trips(log_path):
     return result
 
 
-def edge_hits(trips, vref, span, probes):
+def read_centres(log_path):
+    """Centre of each comparator's search, its tap before the first probe."""
+    with open(log_path) as handle:
+        text = handle.read()
+    centres = {}
+    for number, value in re.findall(r"^centre (\d+) = (\S+)", text, re.MULTILINE):
+        try:
+            centres[int(number)] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"unparsed search centre for comparator {number}") from error
+    missing = [number for number in range(1, 16) if number not in centres]
+    if missing:
+        raise MeasureError(f"no search centre for comparators {missing}")
+    return np.array([centres[n] for n in range(1, 16)])
+
+
+def edge_hits(trips, centres, span, probes):
     """Comparators whose search ended in the last interval at an edge of its range.
 
     After the probes the trip is the middle of an interval 2 span / 2^probes wide, so a search
     that never turned lands half an interval from the edge.
     """
-    centres = vref + LSB * (np.arange(15) - 7)
     limit = span - span / 2 ** probes - 1e-9
     return [n + 1 for n in range(15) if abs(trips[n] - centres[n]) >= limit]
 
@@ -56,12 +71,13 @@ def edge_hits(trips, vref, span, probes):
 def main(folder):
     log = os.path.join(folder, "run.log")
     searches = read_trips(log)
+    centres = read_centres(log)
     search = read_fields(log, "search")
     ideal = search["vref"] + LSB * (np.arange(15) - 7)
     offsets, dnls, missing, window = [], [], [], []
     for direction in DIRECTIONS:
         trips, taps = searches[direction]
-        hits = edge_hits(trips, search["vref"], search["span"], int(search["probes"]))
+        hits = edge_hits(trips, centres, search["span"], int(search["probes"]))
         if hits:
             raise MeasureError(f"comparators {hits} trip outside the search range from {direction}")
         values, count = dnl(trips)

@@ -6,14 +6,17 @@ set output [file join [file dirname [info script]] sw_comparator.sch]
 set sizes {
     input_length 112.8
     feedback_length 155.8
-    input_cap 18.2
+    input_cap 22
     first_n_width 4
     first_n_length 5
     first_p_width 12
     first_p_length 5
-    middle_n_width 0.42
-    middle_p_width 1.0
-    middle_length 4.3
+    pair_n_width 1
+    pair_p_width 2
+    pair_length 0.5
+    pair_switch_n_width 2
+    pair_switch_p_width 4
+    pair_switch_length 0.3
     reset_n_width 0.75
     reset_p_width 1.8
     reset_length 2.4
@@ -39,6 +42,7 @@ set title_size 0.2
 proc nmos {args} { mos nfet_01v8 {*}[linsert [linsert $args 3 1] 7 VSS] }
 proc pmos {args} { mos pfet_01v8 {*}[linsert [linsert $args 3 1] 7 VDD] }
 proc plvt {args} { mos pfet_01v8_lvt {*}[linsert [linsert $args 3 1] 7 VDD] }
+proc nlvt {args} { mos nfet_01v8_lvt {*}[linsert [linsert $args 3 1] 7 VSS] }
 
 # a tri-state inverter: input devices next to the rails and enable devices next to the output, so the
 # large input gates see no swing of an inner node when the enables switch
@@ -74,24 +78,26 @@ set ratio [format %.3f [expr {$feedback_length / ($input_length + $feedback_leng
 group "summing networks, a = $ratio"
 resistor RINP $input_length VIN VP "about 26k, summing node tau near 15 ns with the inverter gate"
 resistor RFBP $feedback_length VX VP "r_fb against r_in sets a"
-mim CINP $input_cap VP VIN "c_in / (c_in + c_gate) = a, so vp follows a step of vin at once"
+mim CINP $input_cap VP VIN "c_in / (c_in + c_gate) = a with the miller part of the gate at tt, so vp follows a step of vin at once"
 resistor RINN $input_length VT VN "equal to rinp"
 resistor RFBN $feedback_length VX VN "equal to rfbp"
 mim CINN $input_cap VN VT "equal to cinp"
 
 group "arm inverters"
-nmos MINV1N $first_n_width $first_n_length VPA VP VSS "20 um2 for offset, short enough for 120 uS at 11 uA"
-plvt MINV1P $first_p_width $first_p_length VPA VP VDD "60 um2 for offset, lvt puts vm near the common mode"
-nmos MINV3N $first_n_width $first_n_length VNA VN VSS "equal to minv1n"
-plvt MINV3P $first_p_width $first_p_length VNA VN VDD "equal to minv1p"
+mos nfet_01v8 MINV1N $first_n_width $first_n_length 2 VPA VP VSS VSS "20 um2 for offset, short enough for 120 uS at 11 uA, two fingers for the interdigitated pair"
+mos pfet_01v8_lvt MINV1P $first_p_width $first_p_length 2 VPA VP VDD VDD "60 um2 for offset, lvt puts vm near the common mode"
+mos nfet_01v8 MINV3N $first_n_width $first_n_length 2 VNA VN VSS VSS "equal to minv1n"
+mos pfet_01v8_lvt MINV3P $first_p_width $first_p_length 2 VNA VN VDD VDD "equal to minv1p"
 
 group "local clock"
-pmos MCKP 1.68 0.15 CLKB CLK VDD "drives eight enables"
+pmos MCKP 1.68 0.15 CLKB CLK VDD "drives the enables and the local clock"
 nmos MCKN 0.84 0.15 CLKB CLK VSS "half the pfet width"
+pmos MCLP 3.36 0.15 CLKL CLKB VDD "sharp local edges, so the pair's two switches close together"
+nmos MCLN 1.68 0.15 CLKL CLKB VSS "half the pfet width"
 
 group "arm reset while clk is high"
-tristate MRSP VPA VPA CLK CLKB $reset_n_width $reset_p_width $reset_length "1.8 um2 a device, strong enough to clear a rail in 10 ns at ss"
-tristate MRSN VNA VNA CLK CLKB $reset_n_width $reset_p_width $reset_length "equal to mrsp"
+tristate MRSP VPA VPA CLKL CLKB $reset_n_width $reset_p_width $reset_length "1.8 um2 a device, strong enough to clear a rail in 10 ns at ss"
+tristate MRSN VNA VNA CLKL CLKB $reset_n_width $reset_p_width $reset_length "equal to mrsp"
 
 # without a load an arm has a dc gain near 400 while clk is held low, and the servo then rings
 group "weak arm loads, always on"
@@ -101,11 +107,11 @@ plvt MLDNP $load_p_width $load_length VNA VNA VDD "equal to mldpp"
 nmos MLDNN $load_n_width $load_length VNA VNA VSS "equal to mldpn"
 
 group "arm outputs onto the pair while clk is low"
-tristate MINV2 VPA DP CLKB CLK $reset_n_width $reset_p_width $reset_length "same as the reset, so it trips at the reset level at every corner"
-tristate MINV4 VNA DN CLKB CLK $reset_n_width $reset_p_width $reset_length "equal to minv2"
+tristate MINV2 VPA DP WIN WINB $servo_n_width $servo_p_width $servo_length "same as the servo, so it trips where the servo holds vna"
+tristate MINV4 VNA DN WIN WINB $servo_n_width $servo_p_width $servo_length "equal to minv2"
 
 group "servo on the reference arm"
-tristate MSRV VNA VXS CLKB CLK $servo_n_width $servo_p_width $servo_length "weak, with c_int sets the crossover below 1 MHz while clk is held low"
+tristate MSRV VNA VXS WIN WINB $servo_n_width $servo_p_width $servo_length "weak, with c_int sets the crossover below 1 MHz while clk is held low"
 nmos MSRVDN $servo_n_width $servo_length VSS VPA VSS "gate load on vpa equal to msrvn"
 plvt MSRVDP $servo_p_width $servo_length VDD VPA VDD "gate load on vpa equal to msrvp"
 nmos MINTN $integrator_n_width $integrator_length VXO VXS VSS "gm near 150 uS keeps vx within 40 mV over a full-window step"
@@ -114,29 +120,49 @@ mim CINT $integrator_cap VXS VXO "8.7 pF, servo crossover below 1 MHz with clk h
 note [expr {$column * 500}] [expr {$row * 120}] "vxo and vx are joined in the array, and apart only where a testbench opens the servo loop"
 
 group "regenerative pair while clk is high"
-logic_tristate MPRP DN DP CLK CLKB
-logic_tristate MPRN DP DN CLK CLKB
+# minimum devices at ss differ in threshold by up to 0.2 V, which decided the pair when dp and dn
+# both sat near a rail, and with regular devices the pair barely regenerates at mid-rail at ss and
+# -40 C, where the two thresholds add up to more than the supply
+proc pair_half {prefix input output} {
+    global pair_n_width pair_p_width pair_length pair_switch_n_width pair_switch_p_width pair_switch_length
+    pmos ${prefix}PE $pair_switch_p_width $pair_switch_length ${prefix}_PT CLKB VDD "switch, 1.2 um2 for matched closing"
+    plvt ${prefix}P $pair_p_width $pair_length $output $input ${prefix}_PT "1 um2 for offset"
+    nlvt ${prefix}N $pair_n_width $pair_length $output $input ${prefix}_NB "0.5 um2 for offset"
+    nmos ${prefix}NE $pair_switch_n_width $pair_switch_length ${prefix}_NB CLKL VSS "switch, 0.6 um2 for matched closing"
+}
+pair_half MPRP DN DP
+pair_half MPRN DP DN
 
-group "pair equalised for a few ns after the falling edge"
+group "pair cleared for a few ns after the falling edge"
 proc slow_inverter {prefix input output} {
     pmos ${prefix}P 0.84 1 $output $input VDD "long channel, about 1 ns a stage"
     nmos ${prefix}N 0.42 1 $output $input VSS "long channel"
 }
-slow_inverter MDL1 CLK CD1
+slow_inverter MDL1 CLKL CD1
 slow_inverter MDL2 CD1 CD2
 slow_inverter MDL3 CD2 CD3
-pmos MEQP1 0.84 0.15 EQT CLK VDD "nor of clk and delayed clkb"
+pmos MEQP1 0.84 0.15 EQT CLKL VDD "nor of clk and delayed clkb"
 pmos MEQP2 0.84 0.15 EQ CD3 EQT "series with meqp1"
-nmos MEQN1 0.42 0.15 EQ CLK VSS "minimum size"
+nmos MEQN1 0.42 0.15 EQ CLKL VSS "minimum size"
 nmos MEQN2 0.42 0.15 EQ CD3 VSS "minimum size"
-inverter MEQI EQ EQB
-nmos MEQTN 0.84 0.15 DP EQ DN "shorts dp to dn, so no decision outlives its cycle"
-pmos MEQTP 1.68 0.15 DP EQB DN "parallel to meqtn"
+# a gate between dp and dn barely conducts at mid-rail at ss and -40 C, so both nodes go to ground
+nmos MEQP 0.84 0.15 DP EQ VSS "clears dp, so no decision outlives its cycle"
+nmos MEQN 0.84 0.15 DN EQ VSS "equal to meqp"
+
+# inv2, inv4 and the servo drive only once dp and dn are cleared, because their inner nodes would
+# otherwise carry the last decision onto vpa and vna through the large input gates
+group "drive window, clk low and four stages after the falling edge"
+slow_inverter MDL4 CD3 CD4
+pmos MWINP1 0.84 0.15 WINT CLKL VDD "nor of clk and clk delayed four stages"
+pmos MWINP2 0.84 0.15 WIN CD4 WINT "series with mwinp1"
+nmos MWINN1 0.42 0.15 WIN CLKL VSS "minimum size"
+nmos MWINN2 0.42 0.15 WIN CD4 VSS "minimum size"
+inverter MWINI WIN WINB
 
 # dpb and dnb start every decision from ground, so no decision kicks the pair towards itself
 group "resolved flag, dp xor dn, low while clk is low"
-logic_tristate MXIP DP DPB CLK CLKB
-logic_tristate MXIN DN DNB CLK CLKB
+logic_tristate MXIP DP DPB CLKL CLKB
+logic_tristate MXIN DN DNB CLKL CLKB
 nmos MXRP 0.42 0.15 DPB CLKB VSS "precharge while clk is low"
 nmos MXRN 0.42 0.15 DNB CLKB VSS "precharge while clk is low"
 proc nand {prefix first second output} {
@@ -150,7 +176,7 @@ nand MXB DN DPB XB
 nand MXF XA XB FLAG
 
 group "output stage, takes a flagged decision while clk is high"
-nand MEN FLAG CLK ENB
+nand MEN FLAG CLKL ENB
 inverter MENI ENB EN
 pmos MOUTPE 1.68 0.15 MOUT_PT ENB VDD "wide, beats the keeper at ss and -40 C"
 pmos MOUTP 1.68 0.15 QI DNB MOUT_PT "wide, beats the keeper at ss and -40 C"
@@ -160,7 +186,8 @@ inverter MQ QI Q "drives the encoder input"
 pmos MKP 0.42 4 QI Q VDD "weak keeper, loses to the output tri-state"
 nmos MKN 0.42 4 QI Q VSS "weak keeper"
 
-group "estimated wire loads until the cell is drawn"
+# the drawn cell's own schematic, for LVS, is this one less its ideal capacitors
+group "estimated wire loads"
 foreach {net value} {VP 5f VN 5f VX 5f VXO 3f VXS 3f VPA 3f VNA 3f DP 2f DN 2f QI 2f Q 3f} {
     wire_load C$net $net $value
 }

@@ -221,13 +221,13 @@ The first cell's servo limit-cycled, so the comparator was redesigned around a s
    * - R15
      - INV2, INV4 and the reset inverters of minimum size put 1.4 mV of their trip mismatch on the input at ff, where the arm gain is lowest.
      - degrades offset_sigma and dnl
-     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt, and the servo's input devices are kept small.
+     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt. INV2 and INV4 share the servo's geometry (W 0.42 by L 4.3 um), so that they trip where the servo holds VNA, and the regenerative pair's devices are 0.5 to 1.2 um2, because minimum devices differ in threshold by up to 0.2 V at ss.
      - offset_sigma and dnl at every corner over 20 samples
    * - R16
      - The compensated divider balanced at tt leaves several millivolts at VP after a full-window step at ss and ff, because MIM and gate capacitance move differently over the corners.
      - degrades latency
-     - C_IN is balanced at tt. The built cell leaves 16 to 17 mV at ss and ff just after a full-window step, and 2 to 4 mV at the falling edge, so a step that lands 5 mV past an outer transition can take two clocks.
-     - latency at every corner (steps 5 mV past the outer transitions)
+     - C_IN (22 um a side) is balanced at tt with the arms' Miller capacitance, and is about 10% off at ss and ff, so a step that lands 5 mV past an outer transition can take two clocks there.
+     - latency at every corner, and the own row full_step_latency for the steps that land 5 mV past the outer transitions
    * - R17
      - At ff with TRIM 0 and VIN at T(1) the VIN current is about 175 uA, above the 150 uA once stated.
      - datasheet error

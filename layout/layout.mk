@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/sw_ladder.gds
+LAYOUTS := build/layout/sw_ladder.gds build/layout/sw_comparator.gds
 
-.PHONY: layout
+.PHONY: layout pictures
 
 layout: $(LAYOUTS)
 
@@ -12,3 +12,8 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@grep -q '^magic drc errors 0$$' $(@D)/$*.log || { tail -20 $(@D)/$*.log; rm -f $@; exit 1; }
 	@test -f $@ || { tail -20 $(@D)/$*.log; exit 1; }
+
+# pictures of the drawn cells in doc/, outside CI
+pictures: $(LAYOUTS)
+	$(PYTHON_EXE) layout/picture.py build/layout/sw_ladder.gds doc/sw_ladder_layout.png 900
+	$(PYTHON_EXE) layout/picture.py build/layout/sw_comparator.gds doc/sw_comparator_layout.png 700

@@ -16,7 +16,7 @@ DECK = """* speedwindow in an interactive trim session
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
 rvref vref_source vref 10k
-vinput vsource 0 dc {{vref + 0.3}}
+vinput vsource 0 dc {{vref}}
 rsource vsource vin 20
 csource vin 0 2p
 vclock clock_source 0 pulse(0 {{vdd}} {{t0 - 0.1n}} 0.2n 0.2n {{0.5*period - 0.2n}} {{period}})
@@ -43,13 +43,14 @@ class SimulationError(Exception):
 class NgspiceConverter:
     """Whole converter at one process corner and mismatch sample; supply and temperature can move.
 
-    Each probe applies VIN 6 ns after a rising edge, and the comparators decide at the next edge.
-    A probe reads the output of comparator 8, which alone makes the 7-to-8 transition, 5 ns after
-    that edge. DOUT would carry the same decision one clock later through the encoder register.
+    Each probe applies VIN 12 ns after a rising edge, and the comparators decide at the next edge.
+    A probe reads the output of comparator 8, which alone makes the 7-to-8 transition, 11 ns after
+    that edge, since a decision near balance at ss can take several nanoseconds to reach Q. DOUT
+    would carry the same decision one clock later through the encoder register.
     """
 
-    apply_delay = 6e-9
-    read_delay = 5e-9
+    apply_delay = 12e-9
+    read_delay = 11e-9
     # operating point by transient from the reference's node sets, as in the benches
     operating_point = "optran 0 0 0 10n 3u 0"
     # waits after a trim change run with the clock stopped, in chunks, until T(8) and the
@@ -117,15 +118,14 @@ class NgspiceConverter:
     def start(self):
         """A new transient from the operating point at the present supply and temperature.
 
-        The operating point is found with VIN parked 300 mV above the window. VIN then moves to
-        its resting level for four cycles, past the latency of a full-window step.
+        VIN rests at its last level through the operating point, because a step from outside the
+        window moves every VX, which the servos take microseconds to bring back.
         """
         self.edge_index = 0
         self.running = False
-        self.command(f"option temp={self.temp}")
+        self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
         self.run_to(self.edge(2) + self.apply_delay)
-        self.command(f"alter vinput dc = {self.vin:.7f}")
-        self.advance(4)
+        self.advance(2)
 
     def run_to(self, when):
         lines = ["delete all", f"stop when time > {when:.9e}"]

@@ -150,6 +150,16 @@ def test_ramp_post_sees_a_late_step(tmp_path, capsys):
     assert "latency_cycles = 2" in capsys.readouterr().out
 
 
+def test_ramp_post_keeps_outer_steps_apart(tmp_path, capsys):
+    codes = ramp_codes() + [15] * 3
+    codes = codes[:40] + [4, 4, 11, 11, 11, 11, 11, 11, 14, 15, 15, 15]
+    write_ramp_run(str(tmp_path), codes, [(37, -1), (40, 11), (46, 15)])
+    ramp_post.main(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "latency_cycles = 1" in out
+    assert "full_step_latency_cycles = 2" in out
+
+
 def test_ramp_post_counts_a_missing_code(tmp_path, capsys):
     codes = [code for code in ramp_codes() if code != 7] + [15, 15]
     codes = codes + [11] * 10

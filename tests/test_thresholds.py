@@ -16,10 +16,12 @@ def ideal_taps(vref=0.9):
 
 
 def write_log(folder, trips, taps, vref=0.9, span=32e-3, skip=(), above=None, directions=("below", "above"),
-              probes=12):
+              probes=12, centres=None):
     """A thresholds log; the search from above finds the trips in above, or the same as from below."""
     found = {"below": trips, "above": trips if above is None else above}
     with open(os.path.join(folder, "run.log"), "w") as handle:
+        for number, centre in enumerate(ideal_taps(vref) if centres is None else centres, start=1):
+            handle.write(f"centre {number} = {centre:.7e}\n")
         for direction in directions:
             for number, (trip, tap) in enumerate(zip(found[direction], taps), start=1):
                 if number not in skip:
@@ -136,6 +138,26 @@ def test_search_one_interval_inside_the_edge_passes(tmp_path, capsys):
     trips[0] += 20e-3 - 3 * 20e-3 / 128
     write_log(tmp_path, trips, ideal_taps(), span=20e-3, probes=7)
     assert "dnl_lsb" in run_post(tmp_path, capsys)
+
+
+def test_search_edge_follows_the_centre(tmp_path, capsys):
+    # a tap 15 mV low moves its search down with it
+    centres = ideal_taps()
+    centres[14] -= 15e-3
+    trips = list(centres)
+    trips[14] -= 10e-3
+    write_log(tmp_path, trips, centres, span=20e-3, probes=7, centres=centres)
+    assert "dnl_lsb" in run_post(tmp_path, capsys)
+    trips[14] = centres[14] + 20e-3 - 20e-3 / 128
+    write_log(tmp_path, trips, centres, span=20e-3, probes=7, centres=centres)
+    with pytest.raises(measure.MeasureError, match=r"\[15\] trip outside"):
+        thresholds_post.main(str(tmp_path))
+
+
+def test_missing_centre_fails(tmp_path):
+    write_log(tmp_path, ideal_taps(), ideal_taps(), centres=ideal_taps()[:14])
+    with pytest.raises(measure.MeasureError, match=r"no search centre for comparators \[15\]"):
+        thresholds_post.main(str(tmp_path))
 
 
 def test_search_from_one_side_only_fails(tmp_path):

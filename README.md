@@ -29,34 +29,36 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the CI run of 2026-12-24 on commit 25c037f (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`) where its benches had finished, and otherwise from the bench run alone at each corner with `signoff sim` on the same day, as the last column says. The CI run had finished ramp, ramp40 and thresholds, and 18 of its 60 trim runs, when this table was written, and its full report was not read. Every figure of speedwindow.toml comes from the schematic with estimated wire loads and the drawn ladder's extracted capacitance. The comparator is not drawn yet, so no row that asks for the extracted array is met in full. A row that is not met stands in signoff/pending with its reason.
+The figures come from the benches run alone at each corner with `signoff sim` on 2026-12-24 and 25, on the schematic with estimated wire loads and the drawn ladder's extracted capacitance, unless the source says otherwise. Rows with samples ran 20 mismatch samples. A row that is not met stands in signoff/pending with its reason.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
-| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | CI |
-| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not drawn | CI |
-| latency | 1 cycle | 2 cycles at tt and ff, 6 at ss | missed (pending) | CI |
-| sample_rate | at least 25 MS/s | 25 MS/s | met | CI |
-| offset_sigma | at most 3 mV | 12.2 mV at ss, 6.4 at tt, 2.3 at ff | missed (pending) | CI, 20 samples |
-| dnl | at most 0.75 LSB | 2.15 LSB at ss, 1.58 at tt, 0.80 at ff | missed (pending) | CI, 20 samples |
-| missing_codes | at most 0 codes | 5 at ss, 4 at tt, 0 at ff | missed (pending) | CI, 20 samples |
-| window_error (own row) | at most 0.5 LSB | 0.99 LSB at every corner | missed (pending) | CI, 20 samples |
-| centre_error_trimmed | at most 0.5 LSB | 0.10 LSB at tt without mismatch; up to 1.79 LSB in the CI's first runs | missed (pending) | bench alone, CI |
-| trim_step_min, trim_step_max, trim_reach_down, trim_reach_up | 4.5 to 6 mV, at least 70 mV | not measured with the new comparator; its run alone did not finish within 30 minutes on a loaded machine | open | none |
-| buffer_phase_margin | at least 55 deg | 78.6 at tt, 86.0 at ss, 76.4 at ff | met | bench alone |
-| buffer_dc_loop_gain (own row) | at least 60 dB | 69.9 at tt, 69.6 at ss, 59.2 at ff | missed (pending) | bench alone |
-| bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bench alone |
-| servo_phase_margin | at least 55 deg | 66.5 at tt, 75.2 at ss, 72.9 at ff | met | bench alone |
-| startup | at most 10 us | 3.5 at tt, 5.0 at ss, 2.8 at ff | met | bench alone |
-| tap_ripple (own row) | at most 0.5 mV | 1.08 at tt and ss, 0.93 at ff | missed (pending) | CI |
-| power | at most 2 mW | 2.50 mW at tt | missed (pending) | bench alone |
+| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not yet extracted in the macro's benches | ramp (ff with the extracted comparator) |
+| latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp |
+| full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp |
+| sample_rate | at least 25 MS/s | 25 MS/s | met | ramp |
+| offset_sigma | at most 3 mV | 4.1 mV at ss, 1.9 at tt | missed (pending) | thresholds, 20 samples |
+| dnl | at most 0.75 LSB | 0.82 LSB at ss, 0.56 at tt | missed (pending) | thresholds, 20 samples |
+| missing_codes | at most 0 codes | 0 at tt and ss (20 samples), 0 at ff (7 samples) | met | thresholds |
+| window_error (own row) | at most 0.5 LSB | up to 1.37 LSB at ss, 0.83 at tt | missed (pending) | thresholds |
+| centre_error_trimmed | at most 0.5 LSB | 0.11 to 0.16 LSB in two runs each at tt and ss | open (pending) | trim |
+| buffer_phase_margin | at least 55 deg | 78.3 at tt, 85.6 at ss, 76.1 at ff | met | buffer_loop |
+| buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop |
+| bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop |
+| servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop |
+| startup | at most 10 us | 3.5 at tt, 5.1 at ss, 2.8 at ff | met | startup |
+| tap_ripple (own row) | at most 0.5 mV | 0.65 at tt, 0.82 at ss, 0.55 at ff | missed (pending) | ramp |
+| power | at most 2 mW | 2.51 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | pending | |
-| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | CI |
-| dnl_stretch (stretch) | at most 0.5 LSB | 2.15 LSB at ss | missed | CI |
+| trim_step_min, trim_step_max, trim_reach_down, trim_reach_up | 4.5 to 6 mV, at least 70 mV | not measured with the present comparator | open | trim_sweep |
+| ramp_codes_40msps (stretch) | at most 0 codes | not measured with the present comparator | open | ramp40 |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.82 LSB at ss | missed | thresholds, 20 samples |
+| comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met, extracted | signoff run of signoff/sw_comparator.toml |
 
 The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS on 2026-12-24). Its layout is in doc/sw_ladder_layout.png.
 
-The comparator works on the schematic at every corner: the ramp returns every code in order at tt, ss and ff, and its servo loop has at least 66 degrees of phase margin. What fails is its threshold in the array with mismatch. One comparator with an ideal tap has an offset sigma of 1.7 to 2.2 mV over 16 seeds, while in the thresholds bench some comparators do not turn until 20 to 30 mV past their taps when they are approached from below. The cause is not found yet, and doc/design_notes.md holds the failures met so far. The CPU time of the benches is in doc/cpu.md.
+The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff (SIGNOFF PASS on 2026-12-25). Its layout is in doc/sw_comparator_layout.png. The macro's benches still simulate the comparator's schematic, because the extracted cell made them about half as fast again. At ss the comparators show up to 15 mV between the trips found from below and from above, which sets the offset and DNL misses there, and the comparators' tap currents bow the ladder by up to 17 mV. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
 ## Use
 
@@ -65,6 +67,10 @@ The project needs the machine's tool image (xschem, ngspice 45 with Verilator fo
 The converter at typical on a slow ramp, printing its codes:
 
     .ci/setup && make typical
+
+The crossings of the specification's ranges that the three sign-off corners leave out, such as fast transistors at 1.62 V or slow ones with low resistors, are run outside CI. Each block's shortest bench runs once at each crossing without mismatch, two runs at a time, and the results go to doc/crossings.md:
+
+    make crossings
 
 The tests, which build everything from source, run the measurement code's own tests and then `signoff run` on every configuration in signoff/ with 8 workers:
 
@@ -77,11 +83,11 @@ The tests, which build everything from source, run the measurement code's own te
 | folder | contents |
 |---|---|
 | cells | xschem schematics of the leaf cells, the Tcl generators that type out the comparator, op-amp, ladder and trim selector, and their shared drawing procedures (schematic.tcl) |
-| layout | the Magic Tcl script that draws the ladder, and its make rules |
+| layout | the Magic Tcl scripts that draw the ladder and the comparator, and their make rules |
 | netlist | the SPICE levels above the leaf cells: comparator array, reference, core and macro top, and the encoder's d_cosim wrapper |
 | rtl | the encoder in SystemVerilog, its cosimulation top, and the Yosys script that maps it to sky130_fd_sc_hd |
-| bench | ngspice testbenches and the Python that reads their output |
+| bench | ngspice testbenches, the Python that reads their output, and the configurations of the corner crossings |
 | tester | the production trim procedure and the ngspice session that runs it against the transistor-level macro |
-| signoff | the sign-off configurations (the macro, and the drawn ladder alone), the locked limits and the pending list |
+| signoff | the sign-off configurations (the macro, and the drawn ladder and comparator alone), the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
-| doc | design review, design notes and the CPU table |
+| doc | design review, design notes, the CPU table and the results of the corner crossings |

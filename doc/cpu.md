@@ -20,3 +20,7 @@ Benches run alone with `signoff sim` on the same day took about 200 s for startu
 ## Budget
 
 The whole of CI must stay within 12,000 CPU seconds. From the table, the thresholds bench needs about 7,800 s and the trim bench about 33,000 s over their 60 runs each, so CI needs about 45,000 CPU seconds, and the row ci_time stands in signoff/pending. The whole converter costs about 3.7 CPU seconds a clock cycle, about half of it in the reference, whose ladder network of 617 resistor units is solved at every time point whether the clock runs or not (runs of the thresholds circuit alone at tt, not kept in the project). A trim run needs 57 clock cycles, about 5 us with the clock stopped while T(8) and VX settle after each trim change, and five transient operating points of about 26 s each.
+
+## Corner crossings
+
+`make crossings` on 2026-12-24 took 2,241 CPU seconds for its 42 runs, two at a time, and 19 minutes of wall time, on a machine whose load average other runs raised to between 5 and 8 of its 8 cores. The thresholds runs took 144 to 217 CPU seconds each and the buffer_loop runs 76 to 88. An earlier run of the same day took 1,407 CPU seconds in 12 minutes, with the comparator still simulated from its schematic and a quieter machine, and buffer_loop runs of 37 to 60 CPU seconds.

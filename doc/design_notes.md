@@ -56,11 +56,11 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Arm kick when a tri-state inverter enabled.** With the enable devices next to the rails, the inner node between an enable device and a large input device swung by up to 0.5 V at each clock edge, and the input device's gate capacitance coupled that step onto the arm (+113 mV on VNA at tt). The kick depended on the last decision, so it acted as hysteresis. Every tri-state inverter now has its input devices next to the rails and its enable devices next to the output.
 
-**Decision carried into the next cycle.** INV2 and INV4 are long devices, so starting from the rails of the last decision they could not bring DP and DN across each other in 20 ns (DN rose from 0 to only 0.42 V at tt). A transmission gate now shorts DP to DN for about 3 ns after each falling edge, timed by three slow inverters, so every decision starts from equal nodes.
+**Decision carried into the next cycle.** INV2 and INV4 are long devices, so starting from the rails of the last decision they could not bring DP and DN across each other in 20 ns (DN rose from 0 to only 0.42 V at tt). A transmission gate then shorted DP to DN for about 3 ns after each falling edge, timed by three slow inverters, so every decision started from equal nodes. The gate was later replaced (see "Equaliser that did not conduct at ss").
 
 **Arm gain near one.** With every gate on an arm at 1.8 um2 or more, each arm carried over 100 fF, and over 20 ns the arms amplified a 2.9 mV input difference to only 3 mV. The reset inverters and INV2 and INV4 keep the 1.8 um2 that their offset needs, the servo's input devices are small, and INV1 and INV3 were shortened from L = 10 and 8.57 um to 5 um at the same area, which raises their gm from 33 to 120 uS at tt. On one cell with an ideal tap, 16 mismatch seeds gave an offset sigma of 3.3 mV before and 1.7 mV (tt), 2.0 mV (ss) and 2.2 mV (ff) after the change (single-cell runs, not kept in the project). The arms now draw 11.5 uA each at tt.
 
-**Reset too weak to clear a rail.** Reset inverters of W 0.42 by L 4.3 um needed more than a clock to bring an arm back from 1.45 V after a 200 mV input step, and the next decision carried 50 mV of residue. They are now W 0.75 by L 2.4 um (nfet) and W 1.8 by L 2.4 um (lvt pfet), and INV2 and INV4 have the same geometry so that they trip at the reset level at every corner. With different geometries the offset at ff moved by 3 mV.
+**Reset too weak to clear a rail.** Reset inverters of W 0.42 by L 4.3 um needed more than a clock to bring an arm back from 1.45 V after a 200 mV input step, and the next decision carried 50 mV of residue. They are now W 0.75 by L 2.4 um (nfet) and W 1.8 by L 2.4 um (lvt pfet). INV2 and INV4 first had the same geometry, so that they tripped at the reset level, and later took the servo's (see "Comparators stuck at ss").
 
 **Crowbar current in the flag logic.** DP and DN rest near mid-rail while CLK is low, and the XOR inverters and gates drew 13 uA of crowbar current a comparator (31 uA in all at tt). The flag logic is now clocked: the inverters of DP and DN are tri-state inverters enabled while CLK is high, and their outputs are precharged low while CLK is low.
 
@@ -76,7 +76,33 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **VX moved by a full-window step.** The VIN network carries up to 4.6 uA more after a full-window step, and the integrator's output impedance turned that into 65 mV on VX. VX is common to both arms, but its move saturated INV2 and INV4 together and shifted the threshold by about 5 mV until the servo brought VX back over several clocks. The integrator devices were made three times wider (W 3 and 9 um at L = 1 um), which halves the move at about 4 uA more supply current. The rest is open and the latency row stays listed.
 
+**Comparators stuck at ss.** In the thresholds runs at ss with mismatch, some comparators did not turn until 20 to 30 mV past their tap, from below and from above alike (three of fifteen in the first sample). Their waveforms showed DP and DN both driven to VDD during every low phase. The servo holds VNA where its own tri-state inverter trips, and INV4, of another geometry (W 0.75 by L 2.4 um against W 0.42 by L 4.3 um), trips about 28 mV away at ss, so INV4 drove DN to a rail every cycle, and INV2 did the same with DP. The pair then decided from two nodes near VDD, where its minimum-size devices differ in threshold by up to 0.2 V at ss (0.77 against 0.96 V for the two enable nfets of one comparator). The enable that closed first won, whatever the input. INV2 and INV4 now have the servo's geometry, and the pair was rebuilt: lvt devices of 0.5 and 1 um2, switches of 0.6 and 1.2 um2, and a local clock inverter (CLKL) that sharpens the edges at which the switches close.
+
+**Equaliser that did not conduct at ss.** The transmission gate between DP and DN left them 150 mV apart after its pulse at ss, because at mid-rail, 1.62 V and -40 C its nfet is barely above threshold and its pfet is off, so the last decision carried over. DP and DN are now cleared to ground by two nfets during the pulse.
+
+**Pair that could not regenerate at mid-rail.** With regular-threshold devices the pair starting from DP and DN near 0.6 V took 15 ns to resolve at ss, because the nfet and pfet thresholds add up to more than 1.62 V at -40 C. The pair's input devices are lvt.
+
+**Last decision carried onto the arms.** With DP and DN cleared only while INV2 and INV4 were already driving them, the inner nodes of those large tri-state inverters swung with the last decision and coupled it onto VPA and VNA, which gave 6 to 12 mV of hysteresis at ss. INV2, INV4 and the servo now drive only in a window that opens four slow-inverter delays after the falling edge, once DP and DN are clear, so the servo still integrates over exactly the time that INV4 drives.
+
+**Divider still under-compensated.** With the arms' Miller capacitance, VP took too small a share of a VIN step at once, and the comparator decided about 2 mV late in the thresholds runs at tt after a 20 mV approach step. Runs at tt with C_IN of 15, 22, 25 and 28 um a side gave lags of 3.2, 0.9, 0.3 and -0.9 mV from below, and C_IN is now 22 um a side. With the MIM capacitance of the ss and ff corners the divider is over- and under-compensated by about 10%. These are runs of the thresholds circuit at tt and ss, not kept in the project.
+
+## Comparator layout
+
+**Extracted comparator decided DP every cycle.** In the first drawing the DP lane ran beside CLKL, which gave DP 5.3 fF to CLKL against 0.8 fF for DN, and the clock edge kicked the pair towards DP. The columns are now mirrored about an axis, and in every channel DP and DN, VPA and VNA, and VP and VN sit together between VSS shield tracks.
+
+**Threshold moved by the integrator plate.** C_INT placed from the left edge covered the routes of DP and VPA but not those of DN and VNA (VPA to VXO 10.2 fF against 6.5 fF for VNA), and its bottom plate moved the threshold by 5 mV. C_INT is centred on the axis, and the threshold is back within 1 mV of the schematic's.
+
+**Shorted dummy resistors on nets of their own.** The dummy units at the ends of each resistor row were shorted across but tied to nothing else, so each formed a floating node. ngspice reported a singular matrix at the operating point, which the trim session treats as an error. The dummies are now strapped to the guard ring (VSS).
+
+**Unused gate pads.** The kit's transistor cells drew metal1 gate pads that failed the metal1 minimum area 186 times, because the gates are wired in local interconnect. The cells are drawn without them. Metal4 over the MIM contacts had to overlap them by one more grid step, as the kit's own capacitor cell does.
+
+**Extracted array too slow for CI.** With the extracted comparator in the macro's benches, a thresholds run took 238 s at tt against about 150 s on the schematic, and a ramp run 1489 s at ff (runs of 2026-12-24 on a loaded machine), because the extraction adds about 800 wiring capacitors to each of the fifteen comparators. CI would then need well over two hours, so the macro's benches still simulate the schematic with its estimated wire loads, and the drawn comparator is judged alone by its own configuration (signoff/pending, layout_sw_comparator).
+
 ## Testbenches
+
+**Searches ended at the edge at ss.** The comparators' tap currents bow the ladder at ss by up to 17 mV at T(1) and T(15), so searches of 20 mV either side of the ideal taps ran out of range before the comparators turned. Each search is now centred on its own tap, measured before the first probe, and the post-processor takes the centres from the log.
+
+**A threshold read from an unsettled input.** Each probe followed one approach cycle, and the decision on the probe level came one clock after the 20 mV step, so the summing node's settling showed as hysteresis. Each probe level is now held for two clocks and the second decision is read, which measures the static threshold. The one-clock response to a step is the ramp bench's latency figure. The full-window steps of the ramp bench, which land 5 mV past the outer transitions, print their own figure, full_step_latency_cycles, because the latency row counts only the steps between mid-code 4 and 11.
 
 **Start-up cases slowed by a stopped clock.** The start-up bench scales its clock phase source to zero in the cases that hold CLK low, but that source still had 25,000 edges in the 1 ms case, and each edge set a time point, so the case ran for more than 15 minutes at tt. The phase source now starts after the run in those cases, and the whole bench takes 3.5 minutes at tt.
 
@@ -92,7 +118,9 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Start-up bench too slow to run.** With the whole array attached, the comparators hunted through every supply ramp, and the 10 us case alone had used 8 minutes of CPU at tt without finishing, so the run was stopped. The start-up bench now loads each tap with a comparator's tap-side summing network (the same res_high_po resistors and MIM capacitor) returned to VIN, which draws tap currents of the same size, and the same case takes seconds.
 
-**Trim sweep that found no operating point.** With the input 300 mV below the window (0.6 V), the transient operating point failed at its first time point under the simulator's HSPICE compatibility mode, and the trim session failed in the same way with its input parked there. Both now park the input 300 mV above the window, which keeps every comparator at least 85 mV from its threshold at every trim code.
+**Trim sweep that found no operating point.** With the input 300 mV below the window (0.6 V), the transient operating point failed at its first time point under the simulator's HSPICE compatibility mode, and the trim session failed in the same way with its input parked there. The trim sweep now parks the input 300 mV above the window, which keeps every comparator at least 85 mV from its threshold at every trim code. The trim session later moved its input to its resting level (see the next entry).
+
+**Trim decided from an unsettled servo.** The trim session parked VIN 300 mV above the window through each operating point and then moved it to its resting level four cycles before the first probe. That step moved every VX, which the servos bring back over microseconds, and the first decision at 1.8 V and 27 C came out wrong, so one run at tt trimmed a transition 2.5 mV high (900.4 mV at trim against 897.6 to 897.9 mV at every hold setting). VIN now rests at its level through the operating point. The same runs stopped once on a decision still between the rails 5 ns after its edge, so the session reads Q 11 ns after the edge and applies the next level at 12 ns.
 
 **Trim holds on an unsettled ladder.** After a change of supply and temperature the session restarted from the reference's node sets at tt, and 1 us of transient left the ladder span at 530 mV instead of 280 mV at 1.62 V and 125 C, so the hold searches read codes 0 and 15 and widened several times. The hold settings now take 2 us of transient operating point, which brings the span within 1 mV, and the trim code is applied before it.
 
