@@ -29,30 +29,31 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the benches run alone at each corner with `signoff sim` on 2026-12-24 and 25, on the schematic with estimated wire loads and the drawn ladder's extracted capacitance, unless the source says otherwise. Rows with samples ran 20 mismatch samples. A row that is not met stands in signoff/pending with its reason.
+The figures come from the CI run of 2026-12-25 on commit b35d162 (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`), on the schematic with estimated wire loads and the drawn ladder's extracted capacitance, except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples. A row that is not met stands in signoff/pending with its reason. That run failed only on the pending list, which then still held centre_error_trimmed (met in all 60 runs) and lacked trim_step_min, and both are mended in the list.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
 | ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp |
-| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not yet extracted in the macro's benches | ramp (ff with the extracted comparator) |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not yet extracted in the macro's benches | ramp |
 | latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp |
 | full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp |
 | sample_rate | at least 25 MS/s | 25 MS/s | met | ramp |
 | offset_sigma | at most 3 mV | 4.1 mV at ss, 1.9 at tt | missed (pending) | thresholds, 20 samples |
 | dnl | at most 0.75 LSB | 0.82 LSB at ss, 0.56 at tt | missed (pending) | thresholds, 20 samples |
-| missing_codes | at most 0 codes | 0 at tt and ss (20 samples), 0 at ff (7 samples) | met | thresholds |
+| missing_codes | at most 0 codes | 0 at tt, ss and ff | met | thresholds, 20 samples |
 | window_error (own row) | at most 0.5 LSB | up to 1.37 LSB at ss, 0.83 at tt | missed (pending) | thresholds |
-| centre_error_trimmed | at most 0.5 LSB | 0.11 to 0.16 LSB in two runs each at tt and ss | open (pending) | trim |
+| centre_error_trimmed | at most 0.5 LSB | 0.19 LSB at tt, 0.16 at ss, 0.29 at ff | met | trim, 20 samples |
 | buffer_phase_margin | at least 55 deg | 78.3 at tt, 85.6 at ss, 76.1 at ff | met | buffer_loop |
 | buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop |
 | bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop |
 | servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop |
 | startup | at most 10 us | 3.5 at tt, 5.1 at ss, 2.8 at ff | met | startup |
-| tap_ripple (own row) | at most 0.5 mV | 0.65 at tt, 0.82 at ss, 0.55 at ff | missed (pending) | ramp |
+| tap_ripple (own row) | at most 0.5 mV | 0.98 at tt, 0.82 at ss, 0.70 at ff | missed (pending) | ramp |
 | power | at most 2 mW | 2.51 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | pending | |
-| trim_step_min, trim_step_max, trim_reach_down, trim_reach_up | 4.5 to 6 mV, at least 70 mV | not measured with the present comparator | open | trim_sweep |
-| ramp_codes_40msps (stretch) | at most 0 codes | not measured with the present comparator | open | ramp40 |
+| trim_step_min | at least 4.5 mV | 4.48 mV at tt | missed (pending) | trim_sweep |
+| trim_step_max, trim_reach_down, trim_reach_up | at most 6 mV, at least 70 mV | 5.64 mV, 79.7 and 77.0 mV at tt | met | trim_sweep |
+| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | ramp40 |
 | dnl_stretch (stretch) | at most 0.5 LSB | 0.82 LSB at ss | missed | thresholds, 20 samples |
 | comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met, extracted | signoff run of signoff/sw_comparator.toml |
 

@@ -1,25 +1,32 @@
 # CPU time
 
-The figures come from the CI run of 2026-12-24 on commit 25c037f: `.ci/run` on a fresh clone with an empty HOME, which ran `signoff run signoff/speedwindow.toml -j 8` on 8 cores, one ngspice thread a run. Other runs of the project's own benches shared the machine for part of it, so the times are somewhat high. A deck's time is the analysis time that ngspice reports at its end, and the trim bench's is the CPU time of its ngspice session, which it prints as session_cpu_s. The run had not finished when this table was written: the trim rows cover the runs that had ended, and the benches after trim are not in it.
+The figures come from the CI run of 2026-12-25 on commit b35d162: `.ci/run` on a fresh clone with an empty HOME, which ran `signoff run signoff/speedwindow.toml -j 8` on 8 cores, one ngspice thread a run. A deck's time is the analysis time that ngspice reports at its end, and the trim bench's is the CPU time of its ngspice session, which it prints as session_cpu_s. The startup deck's own report covers only its last analysis, so its time is not in the table.
 
 ## Each bench at each corner
 
 | bench | corner | runs | CPU s a run, mean | max | total |
 |---|---|---|---|---|---|
-| ramp | tt | 1 | 786 | 786 | 786 |
-| ramp | ss | 1 | 1116 | 1116 | 1116 |
-| ramp | ff | 1 | 822 | 822 | 822 |
-| ramp40 | ss | 1 | 972 | 972 | 972 |
-| thresholds | tt | 20 | 118 | 133 | 2354 |
-| thresholds | ss | 20 | 156 | 200 | 3115 |
-| thresholds | ff | 20 | 117 | 168 | 2336 |
-| trim | tt | 14 finished | 609 | 803 | 8530 |
+| trim_sweep | tt | 1 | 1064 | 1064 | 1064 |
+| ramp | tt | 1 | 1022 | 1022 | 1022 |
+| ramp | ss | 1 | 1267 | 1267 | 1267 |
+| ramp | ff | 1 | 1004 | 1004 | 1004 |
+| ramp40 | ss | 1 | 1058 | 1058 | 1058 |
+| trim | tt | 20 | 551 | 597 | 11018 |
+| trim | ss | 20 | 548 | 600 | 10963 |
+| trim | ff | 20 | 595 | 656 | 11891 |
+| thresholds | tt | 20 | 164 | 190 | 3277 |
+| thresholds | ss | 20 | 151 | 175 | 3027 |
+| thresholds | ff | 20 | 164 | 184 | 3274 |
+| power | tt | 1 | 308 | 308 | 308 |
+| buffer_loop | tt, ss, ff | 3 | 53 | 60 | 158 |
+| servo_loop | tt, ss, ff | 3 | 9 | 10 | 28 |
+| bias_loop | tt, ss, ff | 3 | 1 | 2 | 4 |
 
-Benches run alone with `signoff sim` on the same day took about 200 s for startup at tt (five cases with the real array), 8 s a corner for servo_loop and 20 s a corner for buffer_loop.
+The benches in the table took about 49,400 CPU seconds. The spec group of that run took 6,928 s of wall time and the planted fault's start-up reruns 357 s, so CI took about two hours. The trim sweep ran last and alone for about 15 minutes, so it now runs first, which does not change any figure.
 
 ## Budget
 
-The whole of CI must stay within 12,000 CPU seconds. From the table, the thresholds bench needs about 7,800 s and the trim bench about 33,000 s over their 60 runs each, so CI needs about 45,000 CPU seconds, and the row ci_time stands in signoff/pending. The whole converter costs about 3.7 CPU seconds a clock cycle, about half of it in the reference, whose ladder network of 617 resistor units is solved at every time point whether the clock runs or not (runs of the thresholds circuit alone at tt, not kept in the project). A trim run needs 57 clock cycles, about 5 us with the clock stopped while T(8) and VX settle after each trim change, and five transient operating points of about 26 s each.
+The whole of CI must stay within 12,000 CPU seconds, and it needs about four times that, so the row ci_time stands in signoff/pending. The trim bench alone takes about 34,000 s over its 60 runs: each session needs five transient operating points, about 58 clock cycles and a few microseconds with the clock stopped while T(8) and VX settle. The whole converter costs about 3.7 CPU seconds a clock cycle, mostly the evaluation of about 1,600 transistors at four to five Newton iterations a time point, and the extracted comparator would raise that by about half (doc/design_notes.md, Comparator layout).
 
 ## Corner crossings
 
