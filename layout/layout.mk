@@ -5,8 +5,7 @@ LAYOUTS := build/layout/sw_ladder.gds build/layout/sw_comparator.gds
 
 layout: $(LAYOUTS)
 
-# magic exits 0 after a script error, so the log is kept and the output checked
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1

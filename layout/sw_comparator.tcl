@@ -2,6 +2,8 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sw_comparator.tcl
 # transistors and resistors are the kit's pcells; taps, rails, wires and capacitors are painted here
 
+source [file join [file dirname [info script]] common.tcl]
+
 set output build/layout/sw_comparator.gds
 
 # generator sizes in um
@@ -55,11 +57,6 @@ set mim_clearance 268
 
 proc u {microns} {
     return [expr {round($microns * 200)}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
-    paint $layer
 }
 
 proc via1 {x y} {
@@ -752,13 +749,4 @@ foreach net $ports {
     port make
 }
 
-select top cell
-puts "sw_comparator bounding box [box values]"
-drc on
-drc check
-drc catchup
-puts "magic drc errors [drc list count total]"
-
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+finish sw_comparator $output

@@ -1,6 +1,8 @@
 # draws sw_ladder and writes build/layout/sw_ladder.gds
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sw_ladder.tcl
 
+source [file join [file dirname [info script]] common.tcl]
+
 set output build/layout/sw_ladder.gds
 
 # unit geometry as the kit's generator draws it, in internal units of 5 nm
@@ -22,11 +24,6 @@ set ladder_units [expr {$ladder_segments * $ladder_width + 2}]
 set trim_units [expr {$trim_segments * $trim_width + 2}]
 set bar_reach [expr {$pad_outer + $bar_extension}]
 set trim_y [expr {2 * $bar_reach + $strap_length}]
-
-proc rect {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
 
 proc centre {units j} {
     global pitch
@@ -152,13 +149,4 @@ foreach entry [lsort -index 0 -dictionary [lsearch -all -inline -glob $ports S*]
     tap_label {*}$entry metal3
 }
 
-select top cell
-puts "sw_ladder bounding box [box values]"
-drc on
-drc check
-drc catchup
-puts "magic drc errors [drc list count total]"
-
-file mkdir [file dirname $output]
-gds write $output
-quit -noprompt
+finish sw_ladder $output
