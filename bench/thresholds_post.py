@@ -16,13 +16,16 @@ LSB = 20e-3
 DIRECTIONS = ("below", "above")
 
 
-def read_trips(log_path):
-    """Trip points and taps of the 15 comparators, found from below and from above."""
+def read_log(log_path):
     try:
         with open(log_path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {log_path}: {error}") from error
+
+
+def read_trips(text):
+    """Trip points and taps of the 15 comparators, found from below and from above."""
     found = {direction: ({}, {}) for direction in DIRECTIONS}
     pattern = r"^trip (\d+) = (\S+) tap = (\S+) from (below|above)"
     for number, trip, tap, direction in re.findall(pattern, text, re.MULTILINE):
@@ -42,10 +45,8 @@ def read_trips(log_path):
     return result
 
 
-def read_centres(log_path):
+def read_centres(text):
     """Centre of each comparator's search, its tap before the first probe."""
-    with open(log_path) as handle:
-        text = handle.read()
     centres = {}
     for number, value in re.findall(r"^centre (\d+) = (\S+)", text, re.MULTILINE):
         try:
@@ -70,8 +71,9 @@ def edge_hits(trips, centres, span, probes):
 
 def main(folder):
     log = os.path.join(folder, "run.log")
-    searches = read_trips(log)
-    centres = read_centres(log)
+    text = read_log(log)
+    searches = read_trips(text)
+    centres = read_centres(text)
     search = read_fields(log, "search")
     ideal = search["vref"] + LSB * (np.arange(15) - 7)
     offsets, dnls, missing, window = [], [], [], []
