@@ -1,6 +1,6 @@
 * speedwindow reference buffer loop gain, loop opened at the buffer output
 .include ../netlist/sw_reference.spice
-.include ../netlist/sw_comparator_array.spice
+.include ../netlist/sw_array.spice
 
 * the selector's worst path at the slow corner
 .param trim=0
@@ -17,10 +17,12 @@ vtrim2 trim2 0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
 vtrim3 trim3 0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
 vtrim4 trim4 0 {vdd*floor(trim/16)}
 
-xreference vref trim0 trim1 trim2 trim3 trim4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ drive vdd 0 sw_reference
-xarray vdd 0 vin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 clk
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sw_comparator_array
+xreference vref trim0 trim1 trim2 trim3 trim4 t1 t8 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12
++ s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 drive vdd 0
++ sw_reference
+xarray vdd 0 vin clk t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8
++ s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 q1
++ q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sw_array
 
 * Middlebrook injection between the buffer output and the ladder centre
 vinject t8 drive dc 0 ac 1

@@ -2,7 +2,7 @@
 .include ../netlist/speedwindow.spice
 .include ../netlist/sw_core.spice
 .include ../netlist/sw_reference.spice
-.include ../netlist/sw_comparator_array.spice
+.include ../netlist/sw_array.spice
 .include ../build/encoder/sw_encoder.spice
 
 .param period=40n t0=20n

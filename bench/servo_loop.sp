@@ -21,8 +21,11 @@ vinput vsource 0 dc {centre}
 rsource vsource vin 20
 cinput vin 0 2p
 
-xreference vref trim0 trim1 trim2 trim3 trim4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-+ t8 vdd 0 sw_reference
+xreference vref trim0 trim1 trim2 trim3 trim4 t1 t8 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12
++ s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 t8 vdd 0
++ sw_reference
+xladder 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 sw_ladder
 xcomparator vdd 0 vin t8 clk q8 vxo vx sw_comparator
 cq8 q8 0 5f
 

@@ -1,7 +1,7 @@
 * speedwindow start-up of the analog core with the comparator array
 .include ../netlist/sw_core.spice
 .include ../netlist/sw_reference.spice
-.include ../netlist/sw_comparator_array.spice
+.include ../netlist/sw_array.spice
 
 * case: supply ramp time, reference delay and ramp, reference dip start and length, clock on or off
 .param ramp=1u vref_delay=0 vref_ramp=1n dip_start=1 dip_length=1u clock_on=1 clock_cycles=125 clock_delay=20n

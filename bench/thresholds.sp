@@ -21,40 +21,43 @@ vclock clock_source 0 pulse(0 {vdd} {t0 - 0.1n} 0.2n 0.2n {0.5*period - 0.2n} {p
 rclock clock_source clk 100
 
 * untrimmed, TRIM = 16
-xreference vref 0 0 0 0 vdd t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t8 vdd 0 sw_reference
+xreference vref 0 0 0 0 vdd t1 t8 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17
++ s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 t8 vdd 0 sw_reference
+xladder 0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
++ s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 sw_ladder
 
 * comparators, each on its own source through 20 ohm, parked 100 mV below its tap until the first probe
 xclock clk 0 0 vdd vdd clkd sky130_fd_sc_hd__clkbuf_8
-vin1 s1 0 dc {vref - 7*20m - 0.1}
-vin2 s2 0 dc {vref - 6*20m - 0.1}
-vin3 s3 0 dc {vref - 5*20m - 0.1}
-vin4 s4 0 dc {vref - 4*20m - 0.1}
-vin5 s5 0 dc {vref - 3*20m - 0.1}
-vin6 s6 0 dc {vref - 2*20m - 0.1}
-vin7 s7 0 dc {vref - 20m - 0.1}
-vin8 s8 0 dc {vref - 0.1}
-vin9 s9 0 dc {vref + 20m - 0.1}
-vin10 s10 0 dc {vref + 2*20m - 0.1}
-vin11 s11 0 dc {vref + 3*20m - 0.1}
-vin12 s12 0 dc {vref + 4*20m - 0.1}
-vin13 s13 0 dc {vref + 5*20m - 0.1}
-vin14 s14 0 dc {vref + 6*20m - 0.1}
-vin15 s15 0 dc {vref + 7*20m - 0.1}
-rin1 s1 in1 20
-rin2 s2 in2 20
-rin3 s3 in3 20
-rin4 s4 in4 20
-rin5 s5 in5 20
-rin6 s6 in6 20
-rin7 s7 in7 20
-rin8 s8 in8 20
-rin9 s9 in9 20
-rin10 s10 in10 20
-rin11 s11 in11 20
-rin12 s12 in12 20
-rin13 s13 in13 20
-rin14 s14 in14 20
-rin15 s15 in15 20
+vin1 source1 0 dc {vref - 7*20m - 0.1}
+vin2 source2 0 dc {vref - 6*20m - 0.1}
+vin3 source3 0 dc {vref - 5*20m - 0.1}
+vin4 source4 0 dc {vref - 4*20m - 0.1}
+vin5 source5 0 dc {vref - 3*20m - 0.1}
+vin6 source6 0 dc {vref - 2*20m - 0.1}
+vin7 source7 0 dc {vref - 20m - 0.1}
+vin8 source8 0 dc {vref - 0.1}
+vin9 source9 0 dc {vref + 20m - 0.1}
+vin10 source10 0 dc {vref + 2*20m - 0.1}
+vin11 source11 0 dc {vref + 3*20m - 0.1}
+vin12 source12 0 dc {vref + 4*20m - 0.1}
+vin13 source13 0 dc {vref + 5*20m - 0.1}
+vin14 source14 0 dc {vref + 6*20m - 0.1}
+vin15 source15 0 dc {vref + 7*20m - 0.1}
+rin1 source1 in1 20
+rin2 source2 in2 20
+rin3 source3 in3 20
+rin4 source4 in4 20
+rin5 source5 in5 20
+rin6 source6 in6 20
+rin7 source7 in7 20
+rin8 source8 in8 20
+rin9 source9 in9 20
+rin10 source10 in10 20
+rin11 source11 in11 20
+rin12 source12 in12 20
+rin13 source13 in13 20
+rin14 source14 in14 20
+rin15 source15 in15 20
 xc1 vdd 0 in1 t1 clkd q1 x1 x1 sw_comparator
 xc2 vdd 0 in2 t2 clkd q2 x2 x2 sw_comparator
 xc3 vdd 0 in3 t3 clkd q3 x3 x3 sw_comparator

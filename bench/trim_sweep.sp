@@ -2,7 +2,7 @@
 .include ../netlist/speedwindow.spice
 .include ../netlist/sw_core.spice
 .include ../netlist/sw_reference.spice
-.include ../netlist/sw_comparator_array.spice
+.include ../netlist/sw_array.spice
 .include ../netlist/sw_encoder_cosim.spice
 .model sw_encoder_logic d_cosim simulation="$ROOT/build/cosim/sw_encoder_cosim.so"
 

@@ -1,9 +1,11 @@
-* sw_comparator_array: 15 comparators in tap order with the clock buffer
-.subckt sw_comparator_array VDD VSS VIN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLK
-+ Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
+* sw_array: the ladder beside the 15 comparators in tap order, as drawn
+.subckt sw_array VDD VSS VIN CLKD T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 S0 S1 S2 S3 S4
++ S5 S6 S7 S8 S9 S10 S11 S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30
++ S31 S32 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 
-* clock buffer
-xclkbuf CLK VSS VSS VDD VDD CLKD sky130_fd_sc_hd__clkbuf_8
+* ladder and trim string
+xladder VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11
++ S12 S13 S14 S15 S16 S17 S18 S19 S20 S21 S22 S23 S24 S25 S26 S27 S28 S29 S30 S31 S32 sw_ladder
 
 * comparators
 xc1 VDD VSS VIN T1 CLKD Q1 X1 X1 sw_comparator
@@ -21,23 +23,4 @@ xc12 VDD VSS VIN T12 CLKD Q12 X12 X12 sw_comparator
 xc13 VDD VSS VIN T13 CLKD Q13 X13 X13 sw_comparator
 xc14 VDD VSS VIN T14 CLKD Q14 X14 X14 sw_comparator
 xc15 VDD VSS VIN T15 CLKD Q15 X15 X15 sw_comparator
-
-* estimated wire loads, trunks of about 300 um and outputs of about 40 um
-cvin VIN VSS 30f
-cclk CLKD VSS 30f
-cq1 Q1 VSS 4f
-cq2 Q2 VSS 4f
-cq3 Q3 VSS 4f
-cq4 Q4 VSS 4f
-cq5 Q5 VSS 4f
-cq6 Q6 VSS 4f
-cq7 Q7 VSS 4f
-cq8 Q8 VSS 4f
-cq9 Q9 VSS 4f
-cq10 Q10 VSS 4f
-cq11 Q11 VSS 4f
-cq12 Q12 VSS 4f
-cq13 Q13 VSS 4f
-cq14 Q14 VSS 4f
-cq15 Q15 VSS 4f
-.ends sw_comparator_array
+.ends sw_array

@@ -10,7 +10,7 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
                  +--- sw_trim_select <--- trim string taps   (TRIM[4:0])
                       sw_ladder: taps T(1) .. T(15), 20 mV apart
                                  |
- VIN ------------------> sw_comparator x 15 (sw_comparator_array) --> Q(1..15)
+ VIN ------------------> sw_comparator x 15 (sw_array)  ---------> Q(1..15)
  CLK -----------------------------------------------------------------+
                                          sw_encoder (SystemVerilog) --> DOUT[3:0]
 ```
