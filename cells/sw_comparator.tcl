@@ -133,7 +133,7 @@ proc pair_half {prefix input output} {
 pair_half MPRP DN DP
 pair_half MPRN DP DN
 
-group "pair cleared for a few ns after the falling edge"
+group "pair cleared from the falling edge until the drive window is open"
 proc slow_inverter {prefix input output} {
     pmos ${prefix}P 0.84 1 $output $input VDD "long channel, about 1 ns a stage"
     nmos ${prefix}N 0.42 1 $output $input VSS "long channel"
@@ -141,10 +141,10 @@ proc slow_inverter {prefix input output} {
 slow_inverter MDL1 CLKL CD1
 slow_inverter MDL2 CD1 CD2
 slow_inverter MDL3 CD2 CD3
-pmos MEQP1 0.84 0.15 EQT CLKL VDD "nor of clk and delayed clkb"
-pmos MEQP2 0.84 0.15 EQ CD3 EQT "series with meqp1"
+pmos MEQP1 0.84 0.15 EQT CLKL VDD "nor of clk and clk delayed five stages"
+pmos MEQP2 0.84 0.15 EQ CD5 EQT "series with meqp1"
 nmos MEQN1 0.42 0.15 EQ CLKL VSS "minimum size"
-nmos MEQN2 0.42 0.15 EQ CD3 VSS "minimum size"
+nmos MEQN2 0.42 0.15 EQ CD5 VSS "minimum size"
 # a gate between dp and dn barely conducts at mid-rail at ss and -40 C, so both nodes go to ground
 nmos MEQP 0.84 0.15 DP EQ VSS "clears dp, so no decision outlives its cycle"
 nmos MEQN 0.84 0.15 DN EQ VSS "equal to meqp"
@@ -153,6 +153,9 @@ nmos MEQN 0.84 0.15 DN EQ VSS "equal to meqp"
 # otherwise carry the last decision onto vpa and vna through the large input gates
 group "drive window, clk low and four stages after the falling edge"
 slow_inverter MDL4 CD3 CD4
+# the clear outlasts the opening of the window by one stage, because dp and dn take unequal kicks
+# from the last decision as the window opens, which gave up to 14 mV of hysteresis at ss
+slow_inverter MDL5 CD4 CD5
 pmos MWINP1 0.84 0.15 WINT CLKL VDD "nor of clk and clk delayed four stages"
 pmos MWINP2 0.84 0.15 WIN CD4 WINT "series with mwinp1"
 nmos MWINN1 0.42 0.15 WIN CLKL VSS "minimum size"

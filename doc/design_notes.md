@@ -86,6 +86,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Divider still under-compensated.** With the arms' Miller capacitance, VP took too small a share of a VIN step at once, and the comparator decided about 2 mV late in the thresholds runs at tt after a 20 mV approach step. Runs at tt with C_IN of 15, 22, 25 and 28 um a side gave lags of 3.2, 0.9, 0.3 and -0.9 mV from below, and C_IN is now 22 um a side. With the MIM capacitance of the ss and ff corners the divider is over- and under-compensated by about 10%. These are runs of the thresholds circuit at tt and ss, not kept in the project.
 
+**Hysteresis from the opening of the drive window.** At ss the thresholds found from below and from above differed by up to 15 mV, and the offsets fell into two groups. The waveforms of comparator 7 in one mismatch sample at ss (thresholds bench, probes held two clocks) showed why. As the drive window opened, four slow-inverter stages after the falling edge, the node that had lost the last decision jumped by about 0.15 V and the winner's by half as much, so each decision started about 70 mV towards the opposite of the one before. INV2 and INV4 build only tens of millivolts between DP and DN from a few millivolts at the input in the window at ss, so a repeated decision needed several millivolts more input than a changed one. Moving the pair's switches next to DP and DN, or joining the two halves' switched nodes, left the hysteresis as it was. The clear of DP and DN now lasts one stage longer than the window's delay (a fifth slow inverter), so the kick lands while both nodes are still held at ground, and in a scratch rerun of the same sample the two search directions agreed within 2.5 mV for every comparator, against up to 14 mV before.
+
 ## Comparator layout
 
 **Extracted comparator decided DP every cycle.** In the first drawing the DP lane ran beside CLKL, which gave DP 5.3 fF to CLKL against 0.8 fF for DN, and the clock edge kicked the pair towards DP. The columns are now mirrored about an axis, and in every channel DP and DN, VPA and VNA, and VP and VN sit together between VSS shield tracks.
