@@ -5,7 +5,7 @@ import re
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LEVELS = ["speedwindow.spice", "sw_core.spice", "sw_reference.spice", "sw_encoder_cosim.spice"]
+LEVELS = ["speedwindow.spice", "sw_core.spice", "sw_reference.spice", "sw_array.spice", "sw_encoder_cosim.spice"]
 
 DECK = """* speedwindow in an interactive trim session
 {header}
