@@ -100,6 +100,14 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Extracted array too slow for CI.** With the extracted comparator in the macro's benches, a thresholds run took 238 s at tt against about 150 s on the schematic, and a ramp run 1489 s at ff (runs of 2026-12-24 on a loaded machine), because the extraction adds about 800 wiring capacitors to each of the fifteen comparators. CI would then need well over two hours, so the macro's benches still simulate the schematic with its estimated wire loads, and the drawn comparator is judged alone by its own configuration (signoff/pending, layout_sw_comparator).
 
+## Core layout
+
+**Vias drawn flush with their metal.** The first drawing of sw_array had 154 Magic DRC errors, because every via was drawn exactly as large as the metal around it, and each metal needs an enclosure. The metal is now 0.1 um larger than each via on every side.
+
+**Tap ports that a fault shorted.** The T ports were first labelled on the tap wires, so the planted wrong-tap fault joined two labelled ports, the extraction refused the layout and no row was simulated. The T ports are labelled on the ladder's bars, and the fault now moves comparator 9 onto T11 and is caught by array_code_errors.
+
+**Array bench too slow.** The array_codes bench first ran the clock through the 2 us in which the servos settle, and took 577 CPU s at tt, about 7 s a clock on the extracted array. CLKD now rests low while the servos settle, as in the start-up bench, and starts two clocks before the first level, and a run takes about 150 CPU s. The codes are read 30 ns after their edge, because at ss a Q crossed mid-rail up to 4.8 ns after its edge, which left 0.2 ns against a read at 5 ns.
+
 ## Testbenches
 
 **Searches ended at the edge at ss.** The comparators' tap currents bow the ladder at ss by up to 17 mV at T(1) and T(15), so searches of 20 mV either side of the ideal taps ran out of range before the comparators turned. Each search is now centred on its own tap, measured before the first probe, and the post-processor takes the centres from the log.
