@@ -83,6 +83,8 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=$(benc
 
 crossings: netlists layout
 	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit.txt
 	$(MAKE) -j 2 $(CROSSING_RUNS:%=build/crossings/%.log)
 	python3 bench/crossings.py build/crossings doc/crossings.md
 

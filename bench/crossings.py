@@ -136,6 +136,17 @@ def versions(folder, name):
     return found
 
 
+def source(folder):
+    """The commit that make crossings ran on, as it recorded it before the first run."""
+    record = folder / "commit.txt"
+    if not record.exists():
+        return "from a tree whose commit was not recorded"
+    described = record.read_text().strip()
+    if described.endswith("-dirty"):
+        return f"on commit {described[:-len('-dirty')]} with uncommitted changes"
+    return f"on commit {described}"
+
+
 def changes(runs):
     """Sentences on each netlist or deck that differed between the runs."""
     notes = []
@@ -223,10 +234,10 @@ def main(folder, output):
             "ones. The specification's ranges allow other pairings, in which a block can fail while "
             "the three corners pass. Each block's shortest bench is run once at each of them, "
             "nominal, without mismatch samples. These runs are not part of CI.", "",
-            f"The figures come from `make crossings` on {made}, which ran each bench with "
-            "`signoff sim ... --corner CROSSING --samples 0 -j 1`, two runs at a time. "
+            f"The figures come from `make crossings` on {made} {source(folder)}, which ran each "
+            "bench with `signoff sim ... --corner CROSSING --samples 0 -j 1`, two runs at a time. "
             f"Its {len(runs)} runs took {cpu:.0f} CPU seconds in all, which leaves out the netlists "
-            "and layouts that make builds first. The run does not record a commit.", ""]
+            "and layouts that make builds first.", ""]
     notes = changes(runs)
     if notes:
         text += ["The figures are not of one design. " + " ".join(notes), ""]

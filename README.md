@@ -84,11 +84,11 @@ The tests, which build everything from source, run the measurement code's own te
 | folder | contents |
 |---|---|
 | cells | xschem schematics of the leaf cells, the Tcl generators that type out the comparator, op-amp, ladder and trim selector, and their shared drawing procedures (schematic.tcl) |
-| layout | the Magic Tcl scripts that draw the ladder and the comparator, and their make rules |
-| netlist | the SPICE levels above the leaf cells: comparator array, reference, core and macro top, and the encoder's d_cosim wrapper |
+| layout | the Magic Tcl scripts that draw the ladder, the comparator and the core (sw_array), their make rules and the picture script |
+| netlist | the SPICE levels above the leaf cells: the drawn core (ladder and comparators), reference, analog core and macro top, and the encoder's d_cosim wrapper |
 | rtl | the encoder in SystemVerilog, its cosimulation top, and the Yosys script that maps it to sky130_fd_sc_hd |
 | bench | ngspice testbenches, the Python that reads their output, and the configurations of the corner crossings |
 | tester | the production trim procedure and the ngspice session that runs it against the transistor-level macro |
-| signoff | the sign-off configurations (the macro, and the drawn ladder and comparator alone), the locked limits and the pending list |
+| signoff | the sign-off configurations (the macro, and the drawn ladder, comparator and core alone), the locked limits and the pending list |
 | tests | tests of the measurement code, their inputs in tests/cases, and planted faults in tests/faults |
 | doc | design review, design notes, the CPU table and the results of the corner crossings |
