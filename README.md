@@ -29,37 +29,42 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on commit b35d162 (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`), on the schematic with estimated wire loads and the drawn ladder's extracted capacitance, except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples. A row that is not met stands in signoff/pending with its reason. That run failed only on the pending list, which then still held centre_error_trimmed (met in all 60 runs) and lacked trim_step_min, and both are mended in the list.
+The figures come from the CI run of 2026-12-25 on commit 1f636d2 (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`). The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only), except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples at each corner. A row that is not met stands in signoff/pending with its reason. That run failed only on the pending list, which still held dnl and trim_step_min, both met in the run, and both are taken off the list.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
-| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp |
-| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, array not yet extracted in the macro's benches | ramp |
-| latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp |
-| full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp |
-| sample_rate | at least 25 MS/s | 25 MS/s | met | ramp |
-| offset_sigma | at most 3 mV | 4.1 mV at ss, 1.9 at tt | missed (pending) | thresholds, 20 samples |
-| dnl | at most 0.75 LSB | 0.82 LSB at ss, 0.56 at tt | missed (pending) | thresholds, 20 samples |
-| missing_codes | at most 0 codes | 0 at tt, ss and ff | met | thresholds, 20 samples |
-| window_error (own row) | at most 0.5 LSB | up to 1.37 LSB at ss, 0.83 at tt | missed (pending) | thresholds |
-| centre_error_trimmed | at most 0.5 LSB | 0.19 LSB at tt, 0.16 at ss, 0.29 at ff | met | trim, 20 samples |
-| buffer_phase_margin | at least 55 deg | 78.3 at tt, 85.6 at ss, 76.1 at ff | met | buffer_loop |
-| buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop |
-| bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop |
-| servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop |
-| startup | at most 10 us | 3.5 at tt, 5.1 at ss, 2.8 at ff | met | startup |
-| tap_ripple (own row) | at most 0.5 mV | 0.98 at tt, 0.82 at ss, 0.70 at ff | missed (pending) | ramp |
-| power | at most 2 mW | 2.51 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power |
+| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp, schematic |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, not yet on the extracted array | ramp, schematic |
+| latency | 1 cycle | 1 at tt and ff, 4 at ss | missed (pending) | ramp, schematic |
+| full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic |
+| sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic |
+| offset_sigma | at most 3 mV | 3.62 mV at ss, 2.08 at tt, 2.47 at ff | missed (pending) | thresholds, schematic, 20 samples |
+| dnl | at most 0.75 LSB | 0.72 LSB at ss, 0.51 at tt, 0.59 at ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
+| missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
+| window_error (own row) | at most 0.5 LSB | up to 1.16 LSB at ss, 1.03 at ff, 0.81 at tt | missed (pending) | thresholds, schematic, 20 samples |
+| centre_error_trimmed | at most 0.5 LSB | at most 0.29 LSB (ff) | met | trim, schematic, 20 samples |
+| buffer_phase_margin | at least 55 deg | 78.4 at tt, 85.7 at ss, 76.3 at ff | met | buffer_loop, schematic |
+| buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop, schematic |
+| bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop, schematic |
+| servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop, schematic |
+| startup | at most 10 us | 3.5 at tt, 5.0 at ss, 2.8 at ff | met | startup, schematic |
+| tap_ripple (own row) | at most 0.5 mV | 0.71 at tt, 1.10 at ss, 0.64 at ff | missed (pending) | ramp, schematic |
+| power | at most 2 mW | 2.52 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power, schematic |
+| trim_step_min, trim_step_max | 4.5 to 6 mV | 4.79 and 5.28 mV at tt | met | trim_sweep, schematic |
+| trim_reach_down, trim_reach_up | at least 70 mV | 80.0 and 76.7 mV at tt | met | trim_sweep, schematic |
 | model_agreement, logic_bench, logic_reset, flow rows | | not built | pending | |
-| trim_step_min | at least 4.5 mV | 4.48 mV at tt | missed (pending) | trim_sweep |
-| trim_step_max, trim_reach_down, trim_reach_up | at most 6 mV, at least 70 mV | 5.64 mV, 79.7 and 77.0 mV at tt | met | trim_sweep |
-| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | ramp40 |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.82 LSB at ss | missed | thresholds, 20 samples |
-| comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met, extracted | signoff run of signoff/sw_comparator.toml |
+| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | ramp40, schematic |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.72 LSB at ss | missed | thresholds, schematic, 20 samples |
+| comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml |
+| array_code_errors (sw_array alone) | 0 wrong codes | 0 at tt, ss and ff | met | extracted core, signoff/sw_array.toml |
 
 The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS on 2026-12-24). Its layout is in doc/sw_ladder_layout.png.
 
-The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff (SIGNOFF PASS on 2026-12-25). Its layout is in doc/sw_comparator_layout.png. The macro's benches still simulate the comparator's schematic, because the extracted cell made them about half as fast again. At ss the comparators show up to 15 mV between the trips found from below and from above, which sets the offset and DNL misses there, and the comparators' tap currents bow the ladder by up to 17 mV. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
+The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff. Its layout is in doc/sw_comparator_layout.png.
+
+The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist. A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
+
+The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs about four times its CPU budget. At ss some comparators still find trips up to 14 mV apart from below and from above, which sets the offset miss there, and the taps sit up to 18 mV below their ideal levels there, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
 ## Use
 

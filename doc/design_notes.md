@@ -86,7 +86,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Divider still under-compensated.** With the arms' Miller capacitance, VP took too small a share of a VIN step at once, and the comparator decided about 2 mV late in the thresholds runs at tt after a 20 mV approach step. Runs at tt with C_IN of 15, 22, 25 and 28 um a side gave lags of 3.2, 0.9, 0.3 and -0.9 mV from below, and C_IN is now 22 um a side. With the MIM capacitance of the ss and ff corners the divider is over- and under-compensated by about 10%. These are runs of the thresholds circuit at tt and ss, not kept in the project.
 
-**Hysteresis from the opening of the drive window.** At ss the thresholds found from below and from above differed by up to 15 mV, and the offsets fell into two groups. The waveforms of comparator 7 in one mismatch sample at ss (thresholds bench, probes held two clocks) showed why. As the drive window opened, four slow-inverter stages after the falling edge, the node that had lost the last decision jumped by about 0.15 V and the winner's by half as much, so each decision started about 70 mV towards the opposite of the one before. INV2 and INV4 build only tens of millivolts between DP and DN from a few millivolts at the input in the window at ss, so a repeated decision needed several millivolts more input than a changed one. Moving the pair's switches next to DP and DN, or joining the two halves' switched nodes, left the hysteresis as it was. The clear of DP and DN now lasts one stage longer than the window's delay (a fifth slow inverter), so the kick lands while both nodes are still held at ground, and in a scratch rerun of the same sample the two search directions agreed within 2.5 mV for every comparator, against up to 14 mV before.
+**Hysteresis from the opening of the drive window.** At ss the thresholds found from below and from above differed by up to 15 mV, and the offsets fell into two groups. The waveforms of comparator 7 in one mismatch sample at ss (thresholds bench, probes held two clocks) showed why. As the drive window opened, four slow-inverter stages after the falling edge, the node that had lost the last decision jumped by about 0.15 V and the winner's by half as much, so each decision started about 70 mV towards the opposite of the one before. INV2 and INV4 build only tens of millivolts between DP and DN from a few millivolts at the input in the window at ss, so a repeated decision needed several millivolts more input than a changed one. Moving the pair's switches next to DP and DN, or joining the two halves' switched nodes, left the hysteresis as it was. The clear of DP and DN now lasts one stage longer than the window's delay (a fifth slow inverter), so the kick lands while both nodes are still held at ground, and in a scratch rerun of the same sample the two search directions agreed within 2.5 mV for every comparator, against up to 14 mV before. In other samples the kick only moved to the end of the clear. In sample 18 at ss of the CI run of 2026-12-25 on commit 1f636d2 the directions still differ by up to 14.4 mV. There DP and DN leave the clear 5 to 7 mV apart and 80 to 140 mV apart 2 ns later, always towards the last decision's loser. The pair's nfet sources float while CLK is low and are coupled below ground by the falling clock, to -0.35 V on the winner's side and -0.26 V on the loser's, so the winner's cross-coupled nfet starts to pull its node down first as DP and DN rise. Clearing both sources to ground during the clear (two small nfets, a scratch rerun of that sample) did not remove it either (up to 11.8 mV, comparator 2), so more than one floating node carries the last decision, and the offset row stays open.
 
 ## Comparator layout
 
@@ -136,4 +136,6 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim sessions lost at a hold setting.** In the CI run of 2026-12-24, two of the twenty trim runs at tt gave no figure. In sample 7 the transient operating point after the change to a hold setting failed at its first time point (trouble at the body of comparator 8's integrator nfet). In sample 13 the session stopped answering after it moved to 1.62 V and 125 C and was ended at the run's time limit. The cause is not found yet. The centre-error row stays open.
 
-**CI over its time.** The trim bench costs about 500 to 700 CPU seconds a run and runs 60 times, so CI takes well over the 60 minutes allowed on 8 cores (doc/cpu.md). The bench was restructured once already (searches to 1 mV, cheap operating points), and the remaining cost is the whole converter at about 2.2 CPU seconds a clock cycle.
+**CI over its time.** The trim bench costs about 550 to 700 CPU seconds a run and runs 60 times, and the thresholds bench about 150 s a run, so CI needs about four times its budget of 12,000 CPU seconds (doc/cpu.md). A profile of one trim session at tt gave about a third of its time to its five transient operating points and a third to its clocked probes. The whole converter costs about 4.7 CPU seconds a clock cycle. In scratch runs of one thresholds sample a 5 ns limit on the time step instead of 1 ns saved about a fifth of the time but moved trips by up to 0.9 mV, and device bypass switched off cost about a third more and moved them by up to 0.8 mV, so neither setting changed. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
+
+**Input sources on the trim-string nets.** When the ladder moved from sw_reference into sw_array, the thresholds deck gained the trim-string nets s0 to s32, which were already the names of its fifteen input sources before their 20 ohm resistors. Each comparator's source then drove a trim-string tap, the buffer lost control of the ladder, the taps drifted about 110 mV upward during the run, and every trip sat about one LSB above its search centre. The input sources are now named source1 to source15.
