@@ -26,7 +26,7 @@ The benches in the table took about 49,200 CPU seconds. In that run the spec gro
 
 ## Drawn blocks
 
-signoff/sw_array.toml runs the array_codes bench on the extracted core at three corners and again for its planted fault, and a run took about 150 CPU seconds at each corner when it was written. signoff/sw_comparator.toml and signoff/sw_ladder.toml take a few minutes each.
+In the same clone, after the macro's configuration, signoff/sw_array.toml took 113 s of wall time for DRC, 156 s for its array_codes runs at the three corners, which ran side by side, and 160 s for its planted fault's reruns. The array_codes deck does not print its CPU time, and a run took about 150 CPU seconds at each corner when it was written. signoff/sw_comparator.toml and signoff/sw_ladder.toml took under 20 s for each of their checks.
 
 ## Budget
 
