@@ -23,11 +23,6 @@ set output_reach 300
 # supplies, apart from CLKD, and VSS comes first so that the ladder reaches it without a crossing.
 set trunks {VSS VSS VIN VIN VDD VDD CLKD CLK}
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
-}
-
 proc port_label {name layer x y} {
     box values $x $y $x $y
     label $name c $layer

@@ -69,11 +69,6 @@ proc mcon {x y} {
     rect viali [expr {$x - $li_half}] [expr {$y - $li_half}] [expr {$x + $li_half}] [expr {$y + $li_half}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-    rect metal2 [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
-}
-
 proc via3 {x y} {
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
