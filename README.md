@@ -62,7 +62,7 @@ The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, 
 
 The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff. Its layout is in doc/sw_comparator_layout.png.
 
-The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist. A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
+The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in the clone of the CI run of 2026-12-25 on 1f636d2, as are the comparator's and the ladder's configurations). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
 
 The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs about four times its CPU budget. At ss some comparators still find trips up to 14 mV apart from below and from above, which sets the offset miss there, and the taps sit up to 18 mV below their ideal levels there, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
