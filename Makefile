@@ -99,3 +99,13 @@ build/crossings/%.log:
 
 clean:
 	rm -rf build
+
+# encoder benches, each printing its figures
+.PHONY: logic flow
+logic:
+	signoff sim signoff/speedwindow.toml logic_bench --out build/signoff/logic_bench
+	signoff sim signoff/speedwindow.toml logic_reset --out build/signoff/logic_reset
+
+# the encoder through the stock OpenROAD flow; the routed GDS lands in build/flow
+flow:
+	sh flow/run.sh

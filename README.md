@@ -68,7 +68,7 @@ The macro's benches still simulate the comparators' schematic with the drawn lad
 
 ## Use
 
-The project needs the machine's tool image (xschem, ngspice 45 with Verilator for `ngspice vlnggen`, Yosys, the SKY130 PDK under `PDK_ROOT`) and `signoff`, the sign-off command that judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, which CI prints at the end.
+The project needs the machine's tool image (xschem, ngspice 45 with Verilator for `ngspice vlnggen`, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`) and `signoff`, the sign-off command that judges every figure against the specification's limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in signoff/pending, which CI prints at the end.
 
 The converter at typical on a slow ramp, printing its codes:
 
@@ -91,7 +91,9 @@ The tests, which build everything from source, run the measurement code's own te
 | cells | xschem schematics of the leaf cells, the Tcl generators that type out the comparator, op-amp, ladder and trim selector, and their shared drawing procedures (schematic.tcl) |
 | layout | the Magic Tcl scripts that draw the ladder, the comparator and the core (sw_array), their make rules and the picture script |
 | netlist | the SPICE levels above the leaf cells: the drawn core (ladder and comparators), reference, analog core and macro top, and the encoder's d_cosim wrapper |
-| rtl | the encoder in SystemVerilog, its cosimulation top, and the Yosys script that maps it to sky130_fd_sc_hd |
+| rtl | the encoder in SystemVerilog, its cosimulation top, the Yosys script that maps it to sky130_fd_sc_hd, and the encoder's self-checking testbench and reset test (rtl/bench) |
+| model | the converter's code function in SystemVerilog, which the encoder testbench checks against |
+| flow | the encoder's run through the stock OpenROAD flow on sky130hd, with its constraints and the script that reads its figures |
 | bench | ngspice testbenches, the Python that reads their output, and the configurations of the corner crossings |
 | tester | the production trim procedure and the ngspice session that runs it against the transistor-level macro |
 | signoff | the sign-off configurations (the macro, and the drawn ladder, comparator and core alone), the locked limits and the pending list |
