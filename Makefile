@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-DRAWN_NETLISTS := build/netlist/drawn/sw_comparator.spice
+DRAWN_NETLISTS := build/netlist/drawn/sw_comparator.spice build/netlist/drawn/sw_array.spice
 COSIM := build/cosim/sw_encoder_cosim.so
 ENCODER := build/encoder/sw_encoder.spice
 
@@ -31,6 +31,9 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/drawn/%.spice: build/netlist/%.spice
 	@mkdir -p $(@D)
 	grep -v '^C' $< > $@
+build/netlist/drawn/sw_array.spice: netlist/sw_array.spice
+	@mkdir -p $(@D)
+	grep -iv '^c' $< > $@
 
 # regular schematics typed out by their generators
 cells/sw_ladder.sch: cells/sw_ladder.tcl cells/schematic.tcl

@@ -73,6 +73,22 @@ xc12 vdd 0 in12 t12 clkd q12 x12 x12 sw_comparator
 xc13 vdd 0 in13 t13 clkd q13 x13 x13 sw_comparator
 xc14 vdd 0 in14 t14 clkd q14 x14 x14 sw_comparator
 xc15 vdd 0 in15 t15 clkd q15 x15 x15 sw_comparator
+* tap wires as in the drawn core
+ctap1 t1 0 6f
+ctap2 t2 0 6f
+ctap3 t3 0 6f
+ctap4 t4 0 6f
+ctap5 t5 0 6f
+ctap6 t6 0 6f
+ctap7 t7 0 6f
+ctap8 t8 0 6f
+ctap9 t9 0 6f
+ctap10 t10 0 6f
+ctap11 t11 0 6f
+ctap12 t12 0 6f
+ctap13 t13 0 6f
+ctap14 t14 0 6f
+ctap15 t15 0 6f
 cq1 q1 0 5f
 cq2 q2 0 5f
 cq3 q3 0 5f

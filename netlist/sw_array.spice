@@ -23,4 +23,23 @@ xc12 VDD VSS VIN T12 CLKD Q12 X12 X12 sw_comparator
 xc13 VDD VSS VIN T13 CLKD Q13 X13 X13 sw_comparator
 xc14 VDD VSS VIN T14 CLKD Q14 X14 X14 sw_comparator
 xc15 VDD VSS VIN T15 CLKD Q15 X15 X15 sw_comparator
+
+* estimated wire loads: the VIN and clock trunks along the 916 um core and each 23 um tap wire
+cvin VIN VSS 30f
+cclkd CLKD VSS 30f
+ct1 T1 VSS 6f
+ct2 T2 VSS 6f
+ct3 T3 VSS 6f
+ct4 T4 VSS 6f
+ct5 T5 VSS 6f
+ct6 T6 VSS 6f
+ct7 T7 VSS 6f
+ct8 T8 VSS 6f
+ct9 T9 VSS 6f
+ct10 T10 VSS 6f
+ct11 T11 VSS 6f
+ct12 T12 VSS 6f
+ct13 T13 VSS 6f
+ct14 T14 VSS 6f
+ct15 T15 VSS 6f
 .ends sw_array
