@@ -124,7 +124,9 @@ let high = vector(15)
 let edge = settle_edges
 let when = t0 + edge*period + 6n
 stop when time > $&when
-tran 0.05n $&stop_time 0 1n
+* every probe starts at a clock edge, a breakpoint, so a 5 ns step limit only bounds the quiet
+* parts of each cycle
+tran 0.05n $&stop_time 0 5n
 
 * each search is centred on its own tap, because the comparators' tap currents bow the ladder by
 * more than 15 mV at ss

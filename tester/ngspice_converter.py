@@ -47,6 +47,10 @@ class NgspiceConverter:
     A probe reads the output of comparator 8, which alone makes the 7-to-8 transition, 11 ns after
     that edge, since a decision near balance at ss can take several nanoseconds to reach Q. DOUT
     would carry the same decision one clock later through the encoder register.
+
+    A wait after a trim change is simulated only when the next probe needs it. A wait for the
+    code that the operating point already holds is skipped, and so is a wait that a change of
+    supply and temperature overtakes, since each of those starts from a new operating point.
     """
 
     apply_delay = 12e-9
@@ -84,7 +88,11 @@ class NgspiceConverter:
         self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         self.marker = 0
-        self.command("set num_threads=1", self.operating_point,
+        self.owed = None
+        self.settled_code = self.trim_code
+        # the encoder's d_cosim instance would cut trtol to 1 and triple the time points of the
+        # analog array, so the analog default is kept, as in the decks without the encoder
+        self.command("set num_threads=1", "set xtrtol=7", self.operating_point,
                      "save v(xdut.q8) v(xdut.xcore.t8) v(xdut.xcore.xarray.x8)")
         self.start()
 
@@ -185,6 +193,19 @@ class NgspiceConverter:
         self.command(*lines)
 
     def settle(self, cycles):
+        self.owed = max(self.owed or 0, cycles)
+
+    def pay_settle(self):
+        cycles, self.owed = self.owed, None
+        if cycles is None:
+            return
+        if self.trim_code == self.settled_code:
+            self.advance(cycles)
+            return
+        self.wait(cycles)
+        self.settled_code = self.trim_code
+
+    def wait(self, cycles):
         """Wait with the clock stopped in its low phase until T(8) and VX of comparator 8 rest."""
         self.run_to(self.edge(self.edge_index) + 0.75 * self.period)
         self.clock(False)
@@ -210,6 +231,7 @@ class NgspiceConverter:
 
     def code_at(self, vin):
         """Code 8 where VIN is above the 7-to-8 transition, else 7."""
+        self.pay_settle()
         self.vin = vin
         self.command(f"alter vinput dc = {vin:.7f}")
         self.cycles += 1
@@ -224,6 +246,8 @@ class NgspiceConverter:
         # trim before the operating point, because the buffer takes microseconds to move the ladder
         self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_point)
         self.set_trim(self.trim_code)
+        self.owed = None
+        self.settled_code = self.trim_code
         self.start()
 
     def close(self):

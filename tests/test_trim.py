@@ -124,3 +124,26 @@ def test_unknown_code_fails():
 def test_empty_range_fails():
     with pytest.raises(trim.TrimError):
         trim.find_transition(LinearConverter(0.0), VREF, VREF - 1e-3)
+
+
+def test_session_waits_only_after_a_code_change():
+    from ngspice_converter import NgspiceConverter
+
+    session = object.__new__(NgspiceConverter)
+    session.trim_code = session.settled_code = trim.TRIM_UNTRIMMED
+    session.owed = None
+    calls = []
+    session.advance = lambda cycles: calls.append(("advance", cycles))
+    session.wait = lambda cycles: calls.append(("wait", cycles))
+
+    session.settle(2)
+    session.pay_settle()
+    session.trim_code = 19
+    session.settle(2)
+    session.settle(3)
+    session.pay_settle()
+    session.pay_settle()
+    session.settle(2)
+    session.pay_settle()
+    assert calls == [("advance", 2), ("wait", 3), ("advance", 2)]
+    assert session.settled_code == 19

@@ -138,4 +138,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **CI over its time.** The trim bench costs about 550 to 700 CPU seconds a run and runs 60 times, and the thresholds bench about 150 s a run, so CI needs about four times its budget of 12,000 CPU seconds (doc/cpu.md). A profile of one trim session at tt gave about a third of its time to its five transient operating points and a third to its clocked probes. The whole converter costs about 4.7 CPU seconds a clock cycle. In scratch runs of one thresholds sample a 5 ns limit on the time step instead of 1 ns saved about a fifth of the time but moved trips by up to 0.9 mV, and device bypass switched off cost about a third more and moved them by up to 0.8 mV, so neither setting changed. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
 
+**Encoder forcing a tight time step.** ngspice cuts trtol from 7 to 1 in any run that holds an XSPICE device, so the ramp, trim-sweep and trim decks, which carry the encoder in d_cosim, took about twice the time points of the decks without it. Those decks now keep the analog default with `set xtrtol=7`. At tt the ramp run took 16,400 time points and 552 CPU s against 32,700 and 991 s, with the same codes and latencies, and a trim session about 310 CPU s against 505 s, with transitions within 0.8 mV (one search step) of the tighter run.
+
+**Trim waits that nothing needed.** The trim session waited for T(8) and VX after setting TRIM = 16, which its operating point already held, and after setting the kept code, which the next change of supply and temperature overtakes with a new operating point. A wait is now simulated only before the next probe, and only after a code change since the last operating point.
+
 **Input sources on the trim-string nets.** When the ladder moved from sw_reference into sw_array, the thresholds deck gained the trim-string nets s0 to s32, which were already the names of its fifteen input sources before their 20 ohm resistors. Each comparator's source then drove a trim-string tap, the buffer lost control of the ladder, the taps drifted about 110 mV upward during the run, and every trip sat about one LSB above its search centre. The input sources are now named source1 to source15.
