@@ -5,14 +5,14 @@ source [file join [file dirname [info script]] schematic.tcl]
 set output [file join [file dirname [info script]] sw_opamp.sch]
 set sizes {
     pair_width 10
-    pair_length 2
+    pair_length 1
     load_width 8
     load_length 2
     cascode_p_width 8
-    pcascode_diode_width 2
+    pcascode_diode_width 3
     ncascode_diode_length 6
-    driver_width 96
-    driver_length 2
+    driver_width 48
+    driver_length 1
     sink_units 32
     zero_length 30
     miller_side 28
@@ -29,7 +29,7 @@ foreach {symbol net} {iopin VDD iopin VSS ipin INP ipin INN opin OUT ipin NBA} {
 }
 
 group "input pair and tail"
-nlvt M1 $pair_width $pair_length 2 DRAIN1 INN TAIL "lvt in weak inversion, works at a 0.9 V common mode at ss, long for gain at ff"
+nlvt M1 $pair_width $pair_length 2 DRAIN1 INN TAIL "lvt in weak inversion, works at a 0.9 V common mode at ss"
 nlvt M2 $pair_width $pair_length 2 DRAIN2 INP TAIL "equal to m1"
 nmos M5 10 1 5 TAIL NBA VSS "1.25 NBA units, a quarter returns through mb6"
 
@@ -45,7 +45,7 @@ plvt M4 $load_width $load_length 4 LOAD2 MIRROR VDD "equal to m3"
 
 group "cascode bias"
 nmos MB1 2 1 1 PCASCODE NBA VSS "quarter unit, enough for the diode below"
-pmos MB2 $pcascode_diode_width 4 1 PCASCODE PCASCODE VDD "dense diode, narrow so that m3 and m4 stay saturated at ff"
+pmos MB2 $pcascode_diode_width 4 1 PCASCODE PCASCODE VDD "dense diode, 0.12 to 0.2 V across m3 and m4"
 nmos MB3 2 1 1 PGATE NBA VSS "quarter unit"
 pmos MB4 4 2 1 PGATE PGATE VDD "mirror diode for mb5"
 pmos MB5 4 2 1 NCASCODE PGATE VDD "equal to mb4"
@@ -53,7 +53,7 @@ nlvt MB6 0.5 $ncascode_diode_length 1 NCASCODE NCASCODE TAIL "dense diode on tai
 note [expr {$column * 500}] [expr {$row * 160}] "the bias diodes take their own NBA copies, and none of them hangs on the signal path"
 
 group "output stage and compensation"
-plvt M6 $driver_width $driver_length 8 OUT STAGE1 VDD "lvt, stage1 stays 0.4 V below vdd at ff, long for gain at 125 C"
+plvt M6 $driver_width $driver_length 8 OUT STAGE1 VDD "lvt, stage1 stays 0.4 V below vdd at ff"
 nmos M7 [expr {8 * $sink_units}] 1 [expr {4 * $sink_units}] OUT NBA VSS "$sink_units NBA units, about 150 uA class-A sink at ss"
 resistor RZ $zero_length STAGE1 MILLER "about 7 kohm, puts the Miller zero in the left half plane"
 mim CC $miller_side MILLER OUT "about 1.6 pF, unity gain near 4 MHz"

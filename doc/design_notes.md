@@ -18,8 +18,6 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Buffer DC loop gain of 26 to 41 dB.** Longer channels alone could not reach 60 dB: the intrinsic gain of nfet_01v8 levels off near 240 at tt, lvt pfets reach only 6 to 40, and the comparators' summing networks (about 4 kohm to the mean VX) leave the second stage little gain. At ff and 125 C the lvt mirror of the old cell sat in triode, because the lvt pfet threshold falls to 0.13 V there, which gave the 25.9 dB. The first stage is now a telescopic cascode (lvt pair with lvt nfet cascodes, wide-swing lvt pfet mirror with regular pfet cascodes), and the class-A sink grew from 24 to 32 NBA units, so a 150 uA load moves T(8) by under 0.9 mV.
 
-**Buffer DC loop gain of 58.8 dB at ff.** At ff and 125 C the telescopic buffer still missed 60 dB (58.8 dB in the CI run of 2026-12-25 on 1f636d2). A longer output pfet alone (L = 2 um at the same W/L) gave 59.7 dB, longer pfet cascodes lost gain to the mirror's headroom (58.1 dB), and a longer pair and nfet cascodes on top gave 59.95 dB. The pfet cascode diode is now narrower (W 2 um), which lowers PCASCODE and keeps M3 and M4 saturated at ff, and with the longer pair and output pfet the buffer reads 74.9, 74.4 and 62.0 dB at tt, ss and ff with 73, 81 and 77 degrees of phase margin (signoff sim of buffer_loop on the uncommitted tree of 2026-12-25). The V-to-I loop, which uses the same cell, keeps 66 to 78 degrees.
-
 **Folded cascode dropped.** A folded-cascode first stage was tried first. With a regular-threshold output device it needed 4 to 5 us to leave the node sets, so the ss reading was lost, and it had a state with a dead mirror along the gmin-stepping path.
 
 **Second operating point of the V-to-I loop.** Where the output pfet M6 is weaker than the NBA-driven sink M7 with PB low, the loop can hold PB low with milliamps in the bias. M6 is kept at W/L = 48, and a DC sweep with PB forced puts the latch point at 0.5 to 0.8 mA.
@@ -138,10 +136,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim sessions lost at a hold setting.** In the CI run of 2026-12-24, two of the twenty trim runs at tt gave no figure. In sample 7 the transient operating point after the change to a hold setting failed at its first time point (trouble at the body of comparator 8's integrator nfet). In sample 13 the session stopped answering after it moved to 1.62 V and 125 C and was ended at the run's time limit. The cause is not found yet. The centre-error row stays open.
 
+**CI over its time.** The trim bench costs about 550 to 700 CPU seconds a run and runs 60 times, and the thresholds bench about 150 s a run, so CI needs about four times its budget of 12,000 CPU seconds (doc/cpu.md). A profile of one trim session at tt gave about a third of its time to its five transient operating points and a third to its clocked probes. The whole converter costs about 4.7 CPU seconds a clock cycle. In scratch runs of one thresholds sample a 5 ns limit on the time step instead of 1 ns saved about a fifth of the time but moved trips by up to 0.9 mV, and device bypass switched off cost about a third more and moved them by up to 0.8 mV, so neither setting changed. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
+
 **Encoder forcing a tight time step.** ngspice cuts trtol from 7 to 1 in any run that holds an XSPICE device, so the ramp, trim-sweep and trim decks, which carry the encoder in d_cosim, took about twice the time points of the decks without it. Those decks now keep the analog default with `set xtrtol=7`. At tt the ramp run took 16,400 time points and 552 CPU s against 32,700 and 991 s, with the same codes and latencies, and a trim session about 310 CPU s against 505 s, with transitions within 0.8 mV (one search step) of the tighter run.
 
 **Trim waits that nothing needed.** The trim session waited for T(8) and VX after setting TRIM = 16, which its operating point already held, and after setting the kept code, which the next change of supply and temperature overtakes with a new operating point. A wait is now simulated only before the next probe, and only after a code change since the last operating point.
-
-**CI over its time.** The trim bench costs about 550 to 700 CPU seconds a run and runs 60 times, and the thresholds bench about 150 s a run, so CI needs about four times its budget of 12,000 CPU seconds (doc/cpu.md). A profile of one trim session at tt gave about a third of its time to its five transient operating points and a third to its clocked probes. The whole converter costs about 4.7 CPU seconds a clock cycle. In scratch runs of one thresholds sample a 5 ns limit on the time step instead of 1 ns saved about a fifth of the time but moved trips by up to 0.9 mV, and device bypass switched off cost about a third more and moved them by up to 0.8 mV, so neither setting changed. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
 
 **Input sources on the trim-string nets.** When the ladder moved from sw_reference into sw_array, the thresholds deck gained the trim-string nets s0 to s32, which were already the names of its fifteen input sources before their 20 ohm resistors. Each comparator's source then drove a trim-string tap, the buffer lost control of the ladder, the taps drifted about 110 mV upward during the run, and every trip sat about one LSB above its search centre. The input sources are now named source1 to source15.
