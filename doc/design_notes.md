@@ -18,6 +18,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Buffer DC loop gain of 26 to 41 dB.** Longer channels alone could not reach 60 dB: the intrinsic gain of nfet_01v8 levels off near 240 at tt, lvt pfets reach only 6 to 40, and the comparators' summing networks (about 4 kohm to the mean VX) leave the second stage little gain. At ff and 125 C the lvt mirror of the old cell sat in triode, because the lvt pfet threshold falls to 0.13 V there, which gave the 25.9 dB. The first stage is now a telescopic cascode (lvt pair with lvt nfet cascodes, wide-swing lvt pfet mirror with regular pfet cascodes), and the class-A sink grew from 24 to 32 NBA units, so a 150 uA load moves T(8) by under 0.9 mV.
 
+**Buffer gain bought with a slower reference.** At ff and 125 C the telescopic buffer still misses 60 dB (58.8 dB in the CI run of 2026-12-25 on 1f636d2). In buffer_loop alone, a longer output pfet (L = 2 um at the same W/L) gave 59.7 dB, longer pfet cascodes lost gain to the mirror's headroom (58.1 dB), a longer pair and nfet cascodes on top gave 59.95 dB, and a narrower pfet cascode diode (W 2 um) with the longer pair and output pfet gave 74.9, 74.4 and 62.0 dB at tt, ss and ff with 73 to 81 degrees of margin and start-up within 5.3 us. That cell was taken back, because the reference then settled more slowly from its node sets: in the thresholds bench at ss the ladder of sample 14 still moved by 42 mV after the 3 us operating point, so two searches ran out of range, and the ramp deck's operating point failed at ss. The node sets were written for the old cell at tt, and new ones were not tried.
+
 **Folded cascode dropped.** A folded-cascode first stage was tried first. With a regular-threshold output device it needed 4 to 5 us to leave the node sets, so the ss reading was lost, and it had a state with a dead mirror along the gmin-stepping path.
 
 **Second operating point of the V-to-I loop.** Where the output pfet M6 is weaker than the NBA-driven sink M7 with PB low, the loop can hold PB low with milliamps in the bias. M6 is kept at W/L = 48, and a DC sweep with PB forced puts the latch point at 0.5 to 0.8 mA.
