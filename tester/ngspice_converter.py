@@ -45,8 +45,9 @@ class NgspiceConverter:
 
     Each probe applies VIN 12 ns after a rising edge, and the comparators decide at the next edge.
     A probe reads the output of comparator 8, which alone makes the 7-to-8 transition, 11 ns after
-    that edge, since a decision near balance at ss can take several nanoseconds to reach Q. DOUT
-    would carry the same decision one clock later through the encoder register.
+    that edge, since a decision near balance at ss can take several nanoseconds to reach Q, and
+    again 19 ns after it where Q was still between the rails. DOUT would carry the same decision
+    one clock later through the encoder register.
 
     A wait after a trim change is simulated only when the next probe needs it. A wait for the
     code that the operating point already holds is skipped, and so is a wait that a change of
@@ -55,6 +56,7 @@ class NgspiceConverter:
 
     apply_delay = 12e-9
     read_delay = 11e-9
+    late_read_delay = 19e-9
     # operating point by transient from the reference's node sets, as in the benches
     operating_point = "optran 0 0 0 10n 3u 0"
     # waits after a trim change run with the clock stopped, in chunks, until T(8) and the
@@ -237,7 +239,15 @@ class NgspiceConverter:
         self.cycles += 1
         self.run_to(self.edge(self.edge_index + 1) + self.read_delay)
         decision = self.read_decision()
-        self.run_to(self.edge(self.edge_index) + self.apply_delay)
+        if decision is None:
+            # at ss, 1.62 V and -40 C a decision can reach Q after the read, so Q is read again
+            # before the clock falls, and the next level waits a cycle
+            self.run_to(self.edge(self.edge_index) + self.late_read_delay)
+            decision = self.read_decision()
+            self.cycles += 1
+            self.run_to(self.edge(self.edge_index + 1) + self.apply_delay)
+        else:
+            self.run_to(self.edge(self.edge_index) + self.apply_delay)
         return None if decision is None else 7 + decision
 
     def conditions(self, vdd, temp):
