@@ -1,6 +1,10 @@
 CELLS := sw_comparator sw_opamp sw_bias sw_ladder sw_trim_select
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= 8
+# one worker a core, and at least 8
+JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 8 ]; then echo $$cores; else echo 8; fi)
+SIGNOFF ?= signoff
+MACRO ?= signoff/speedwindow.toml
+BLOCK_JOBS ?= 2
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -66,8 +70,21 @@ tests: all
 	python3 -m pytest -q tests
 
 # sign-off of every configuration
+# the drawn blocks' configurations run beside the macro's, whose last runs leave cores idle
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	@mkdir -p build/logs
+	@jobs=""; \
+	for config in $(filter-out $(MACRO),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config -j $(BLOCK_JOBS) > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; \
+	$(SIGNOFF) run $(MACRO) -j $(JOBS) || status=1; \
+	for job in $$jobs; do \
+		wait $${job%%:*} || status=1; \
+		cat build/logs/$${job#*:}.log; \
+	done; \
+	exit $$status
 
 check: tests signoff
 	@echo "signoff/pending:"; cat signoff/pending
