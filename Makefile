@@ -129,3 +129,33 @@ logic:
 # the encoder through the stock OpenROAD flow; the routed GDS lands in build/flow
 flow:
 	sh flow/run.sh
+
+# real-number model, outside CI: parameter files from model_check at each corner, then the
+# model's histogram linearity and trim yield
+MODEL_CORNERS := tt ss ff
+MODEL_RUN ?= build/model_check
+SIGNOFF_RUN ?= build/signoff/speedwindow
+SIGNOFF_RUN_NAME ?= $(SIGNOFF_RUN)
+RUN_TREE ?= commit $(shell git describe --always --dirty)
+YIELD_PARTS ?= 1000
+PARAMETERS_NOTE ?= written by make model-parameters
+
+.PHONY: model-parameters histogram yield
+
+model-parameters: netlists cosim layout
+	@mkdir -p model/parameters $(dir $(MODEL_RUN))
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/speedwindow.toml model_check --corner $$corner -j 1 --out $(MODEL_RUN)/$$corner \
+			> $(MODEL_RUN)-$$corner.log 2>&1 || { tail -20 $(MODEL_RUN)-$$corner.log; exit 1; }; \
+		cp $(MODEL_RUN)/$$corner/spec/model_check/$$corner/sw_model.par model/parameters/$$corner.par; \
+	done
+
+histogram:
+	python3 model/histogram.py --parameters model/parameters --markdown doc/histogram.md \
+		--plot doc/histogram.png --work build/histogram --tree "$(RUN_TREE)" \
+		--parameters-note "$(PARAMETERS_NOTE)"
+
+yield:
+	python3 model/trim_yield.py --parameters model/parameters --run $(SIGNOFF_RUN) \
+		--run-name "$(SIGNOFF_RUN_NAME)" --parts $(YIELD_PARTS) --markdown doc/yield.md \
+		--work build/yield --tree "$(RUN_TREE)" --parameters-note "$(PARAMETERS_NOTE)"
