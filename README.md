@@ -29,42 +29,49 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on commit 1f636d2 (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`). The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only), except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples at each corner. A row that is not met stands in signoff/pending with its reason. That run failed only on the pending list, which still held dnl and trim_step_min, both met in the run, and both are taken off the list.
+The figures come from the CI run of 2026-12-25 on commit af33a8d (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`), which ended SIGNOFF OPEN: every row that failed stands in signoff/pending. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only), except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples at each corner.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
 | ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp, schematic |
 | ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, not yet on the extracted array | ramp, schematic |
-| latency | 1 cycle | 1 at tt and ff, 4 at ss | missed (pending) | ramp, schematic |
+| latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp, schematic |
 | full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic |
 | sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic |
-| offset_sigma | at most 3 mV | 3.62 mV at ss, 2.08 at tt, 2.47 at ff | missed (pending) | thresholds, schematic, 20 samples |
-| dnl | at most 0.75 LSB | 0.72 LSB at ss, 0.51 at tt, 0.59 at ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
+| offset_sigma | at most 3 mV | 3.42 mV at ss, 2.21 at tt, 2.46 at ff | missed (pending) | thresholds, schematic, 20 samples |
+| dnl | at most 0.75 LSB | 0.66 LSB at ss, 0.51 at tt, 0.59 at ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
 | missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
-| window_error (own row) | at most 0.5 LSB | up to 1.16 LSB at ss, 1.03 at ff, 0.81 at tt | missed (pending) | thresholds, schematic, 20 samples |
-| centre_error_trimmed | at most 0.5 LSB | at most 0.29 LSB (ff) | met | trim, schematic, 20 samples |
-| buffer_phase_margin | at least 55 deg | 78.4 at tt, 85.7 at ss, 76.3 at ff | met | buffer_loop, schematic |
+| window_error (own row) | at most 0.5 LSB | up to 1.19 LSB at ss, 1.04 at ff, 0.79 at tt | missed (pending) | thresholds, schematic, 20 samples |
+| centre_error_trimmed | at most 0.5 LSB | at most 0.29 LSB (ss) | met | trim, schematic, 20 samples |
+| buffer_phase_margin | at least 55 deg | 78.3 at tt, 85.6 at ss, 76.1 at ff | met | buffer_loop, schematic |
 | buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop, schematic |
 | bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop, schematic |
 | servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop, schematic |
 | startup | at most 10 us | 3.5 at tt, 5.0 at ss, 2.8 at ff | met | startup, schematic |
-| tap_ripple (own row) | at most 0.5 mV | 0.71 at tt, 1.10 at ss, 0.64 at ff | missed (pending) | ramp, schematic |
-| power | at most 2 mW | 2.52 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power, schematic |
-| trim_step_min, trim_step_max | 4.5 to 6 mV | 4.79 and 5.28 mV at tt | met | trim_sweep, schematic |
-| trim_reach_down, trim_reach_up | at least 70 mV | 80.0 and 76.7 mV at tt | met | trim_sweep, schematic |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | pending | |
-| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | ramp40, schematic |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.72 LSB at ss | missed | thresholds, schematic, 20 samples |
+| tap_ripple (own row) | at most 0.5 mV | 1.01 at tt, 0.75 at ss, 1.08 at ff | missed (pending) | ramp, schematic |
+| power | at most 2 mW | 2.53 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power, schematic |
+| trim_step_min, trim_step_max | 4.5 to 6 mV | 4.74 and 5.33 mV at tt | met | trim_sweep, schematic |
+| trim_reach_down, trim_reach_up | at least 70 mV | 79.9 and 76.8 mV at tt | met | trim_sweep, schematic |
+| logic_bench | 0 failed checks | 0 | met | encoder RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | met | encoder RTL in Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 2.95 ns, hold 0.15 ns | met | encoder through the stock flow, slow and fast corners with a 5% derate |
+| model_agreement | at most 3 mV | 0.63 mV at tt, 1.88 at ss and ff, in signoff sim runs of 2026-12-25 on the model's commit, which came after that run | not yet in a CI run | model_check, model against schematic |
+| ramp_codes_40msps (stretch) | at most 0 codes | 28 codes at ss | missed | ramp40, schematic |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.66 LSB at ss | missed | thresholds, schematic, 20 samples |
 | comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml |
 | array_code_errors (sw_array alone) | 0 wrong codes | 0 at tt, ss and ff | met | extracted core, signoff/sw_array.toml |
+
+The 40 MS/s ramp at ss returned 0 bad codes in the CI run on 1f636d2 and 28 in this one, which added the core's estimated wire loads and the looser time step of the decks with the encoder. The cause is not yet found, and the stretch row gates nothing. The planted start-up and logic faults were both caught in this run.
+
+The real-number model (model/README.md) takes its thresholds, taps, trim steps, VIN current and delays from the model_check bench at each corner. Its parameters hold no mismatch, and over 2^16 samples of a slow ramp and of a sine the nominal model's largest DNL is 0.03, 0.11 and 0.11 LSB at tt, ss and ff (doc/histogram.md), against up to 0.66 LSB in the thresholds bench's mismatch samples, and 1,000 of 1,000 virtual parts a corner, trimmed by the production procedure and held across supply and temperature, stay within 0.5 LSB, the worst at 0.36 LSB (doc/yield.md). These figures come from the model, not from a transistor run.
 
 The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS on 2026-12-24). Its layout is in doc/sw_ladder_layout.png.
 
 The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff. Its layout is in doc/sw_comparator_layout.png.
 
-The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in the clone of the CI run of 2026-12-25 on 1f636d2, as are the comparator's and the ladder's configurations). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
+The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in the CI run of 2026-12-25 on af33a8d, as are the comparator's and the ladder's configurations). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
 
-The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs about four times its CPU budget. At ss some comparators still find trips up to 14 mV apart from below and from above, which sets the offset miss there, and the taps sit up to 18 mV below their ideal levels there, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
+The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs about three times its CPU budget. At ss some comparators still find trips up to 16 mV apart from below and from above, which sets the offset miss there, and the taps sit up to 18 mV below their ideal levels there, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
 ## Use
 
@@ -78,11 +85,11 @@ The crossings of the specification's ranges that the three sign-off corners leav
 
     make crossings
 
-The tests, which build everything from source, run the measurement code's own tests and then `signoff run` on every configuration in signoff/ with 8 workers:
+The tests, which build everything from source, run the measurement code's own tests and then `signoff run` on every configuration in signoff/:
 
     .ci/run
 
-`.ci/setup` installs the Debian and Python packages that the project uses and checks that the tools of the image are on the path. `.ci/run` calls it and then runs `make check`.
+`.ci/setup` installs the Debian and Python packages that the project uses and checks that the tools of the image are on the path. `.ci/run` calls it and then runs `make check`, which runs the macro's configuration with one worker a core (at least 8) and the drawn blocks' configurations beside it with two workers each.
 
 ## Contents
 
@@ -92,7 +99,7 @@ The tests, which build everything from source, run the measurement code's own te
 | layout | the Magic Tcl scripts that draw the ladder, the comparator and the core (sw_array), their make rules and the picture script |
 | netlist | the SPICE levels above the leaf cells: the drawn core (ladder and comparators), reference, analog core and macro top, and the encoder's d_cosim wrapper |
 | rtl | the encoder in SystemVerilog, its cosimulation top, the Yosys script that maps it to sky130_fd_sc_hd, and the encoder's self-checking testbench and reset test (rtl/bench) |
-| model | the converter's code function in SystemVerilog, which the encoder testbench checks against |
+| model | the real-number model of the macro in SystemVerilog, the converter's code function that the encoder testbench checks against, the model_check bench that takes the model's parameters from transistor runs, and the histogram and trim-yield scripts (model/README.md) |
 | flow | the encoder's run through the stock OpenROAD flow on sky130hd, with its constraints and the script that reads its figures |
 | bench | ngspice testbenches, the Python that reads their output, and the configurations of the corner crossings |
 | tester | the production trim procedure and the ngspice session that runs it against the transistor-level macro |
