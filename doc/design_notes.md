@@ -147,3 +147,19 @@ Each entry is a design failure met while building the macro, with its cause and 
 **Trim waits that nothing needed.** The trim session waited for T(8) and VX after setting TRIM = 16, which its operating point already held, and after setting the kept code, which the next change of supply and temperature overtakes with a new operating point. A wait is now simulated only before the next probe, and only after a code change since the last operating point.
 
 **Input sources on the trim-string nets.** When the ladder moved from sw_reference into sw_array, the thresholds deck gained the trim-string nets s0 to s32, which were already the names of its fifteen input sources before their 20 ohm resistors. Each comparator's source then drove a trim-string tap, the buffer lost control of the ladder, the taps drifted about 110 mV upward during the run, and every trip sat about one LSB above its search centre. The input sources are now named source1 to source15.
+
+## Model and encoder benches
+
+**Taps still moving after the operating point.** model_check first started its block runs from a 3 us transient operating point, and the taps then drifted by about 2 mV over about 6 us while the bias filter settled. Its runs now start from 10 us of transient operating point with the clock stopped.
+
+**Ringing on VIN in the core run.** With trapezoidal integration, the 20 ohm source rang after each VIN step in model_check's run of the core with the clock held low. That run uses the gear method.
+
+**Trim code 0 read unsettled.** The 80 mV jump of the window centre to code 0 left T(8) still undershooting when it was read, so the step from code 0 to 1 read 3.8 mV. Code 0 is now held longer.
+
+**Delays read on the time points.** The first crossing-time code read about 1.5 ns for every delay, because it took the first time point past mid-rail. The crossings are now interpolated between time points. d_cosim adds its own default delay of 1 ns, so the output delay really is about 1.5 ns.
+
+**Own-input trips that the ramp does not see.** At ss the comparators trip lower after a low decision, so a binary search with a 1 mV approach split the trips into two groups, and the model missed transition 8 by 10 mV. model_check now raises each own input on a staircase from 20 mV below its tap, which gives every comparator the history that it has on a rising ramp.
+
+**Icarus on strings.** Icarus Verilog stopped with internal errors on string arrays and on strings assigned in clocked blocks in the encoder testbench, which now keeps integer group codes instead.
+
+**Decoder output for adjacent double bubbles.** The encoder's multiplexer decoder returns the count of ones only for a clean thermometer code after the majority of three. Two adjacent flipped decisions are not removed by the majority, and then DOUT is not the count (code 15 with decisions 5 and 6 low gives 15, the count 13). The encoder testbench drives only the double bubbles that the majority removes.
