@@ -14,7 +14,7 @@ class ModelError(Exception):
 def compile_bench(bench, folder):
     """Compile one bench of the model into folder and return the vvp file."""
     output = os.path.join(folder, f"{bench}.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-s", bench, "-o", output, *SOURCES,
+    result = subprocess.run(["iverilog", "-g2012", "-I", MODEL, "-s", bench, "-o", output, *SOURCES,
                              os.path.join(MODEL, f"{bench}.sv")], capture_output=True, text=True)
     if result.returncode != 0 or not os.path.exists(output):
         raise ModelError(f"iverilog failed on {bench}:\n{result.stdout}{result.stderr}")

@@ -13,10 +13,12 @@ MODEL = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(MODEL)
 sys.path.insert(0, MODEL)
 sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path.insert(0, os.path.join(ROOT, "tester"))
 
 import icarus  # noqa: E402
 import parameters  # noqa: E402
 from measure import MeasureError, codes_at, column, read_table  # noqa: E402
+from ngspice_session import NgspiceSession  # noqa: E402
 from transitions import TransitionError, largest_difference, steps_down, transitions  # noqa: E402
 
 COMPARATORS = 15
@@ -114,38 +116,16 @@ ctap{k} t{k} 0 6f
 cq{k} q{k} 0 4f"""
 
 
-class Session:
+class Session(NgspiceSession):
     """One interactive ngspice session, stepped with stop and resume."""
 
-    def __init__(self, folder, deck, log_name):
-        self.log = open(os.path.join(folder, log_name), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.marker = 0
-        self.running = False
+    failures = (r"^\s*error", "singular", "timestep too small", "aborted")
+    flags = re.IGNORECASE | re.MULTILINE
+    error = CheckError
 
-    def command(self, *lines):
-        self.marker += 1
-        tag = f"@sync{self.marker}"
-        for line in lines + (f'echo "{tag}"',):
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(output))
-                raise CheckError("ngspice ended during: " + "; ".join(lines))
-            if line.strip() == tag:
-                break
-            output.append(line)
-        text = "".join(output)
-        self.log.write(text)
-        self.log.flush()
-        for pattern in (r"^\s*error", "singular", "timestep too small", "aborted"):
-            if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
-                raise CheckError(f"ngspice reported '{pattern}' during: " + "; ".join(lines))
-        return text
+    def __init__(self, folder, deck, log_name):
+        super().__init__(folder, deck, log_name)
+        self.running = False
 
     def run_to(self, when, stop_time, step_limit):
         lines = ["delete all", f"stop when time > {when:.12e}"]
@@ -155,31 +135,6 @@ class Session:
             lines.append(f"tran 0.05n {stop_time:.9e} 0 {step_limit}")
         self.command(*lines)
         self.running = True
-
-    def last_values(self, vectors):
-        lines = ["let last = length(time) - 1"]
-        for index, vector in enumerate(vectors):
-            lines.append(f"let value{index} = {vector}[last]")
-        names = " ".join(f"$&value{index}" for index in range(len(vectors)))
-        text = self.command(*lines, f'echo "@values {names}"')
-        match = re.search(r"^@values\s+(.*)$", text, re.MULTILINE)
-        try:
-            values = [float(value) for value in match.group(1).split()]
-        except (AttributeError, ValueError) as error:
-            raise CheckError("unparsed values of " + ", ".join(vectors)) from error
-        if len(values) != len(vectors):
-            raise CheckError(f"expected {len(vectors)} values, read {len(values)}")
-        return values
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        finally:
-            if self.process.poll() is None:
-                self.process.kill()
-            self.log.close()
 
 
 def edge_time(index):
@@ -236,7 +191,7 @@ def stair_thresholds(folder, header, netlist, vdd, vref):
 
         # the steps start below each comparator's own tap, read two clocks after the clock starts
         session.run_to(edge_time(first_edge) + APPLY_DELAY, stop_time, STEP_LIMIT)
-        centres = session.last_values([f"v(t{k})" for k in range(1, COMPARATORS + 1)])
+        centres = session.last_values(*[f"v(t{k})" for k in range(1, COMPARATORS + 1)])
         levels = [[centre - STAIR_BELOW + index * STAIR_STEP for index in range(steps)] for centre in centres]
         decisions = [[] for _ in range(COMPARATORS)]
         for index in range(steps):
@@ -245,7 +200,7 @@ def stair_thresholds(folder, header, netlist, vdd, vref):
                 session.run_to(edge_time(edge) + APPLY_DELAY, stop_time, STEP_LIMIT)
             session.command(*[f"alter vin{k} dc = {levels[k - 1][index]:.7f}" for k in range(1, COMPARATORS + 1)])
             session.run_to(edge_time(edge + 1) + READ_DELAY, stop_time, STEP_LIMIT)
-            for k, level in enumerate(session.last_values([f"v(q{k})" for k in range(1, COMPARATORS + 1)])):
+            for k, level in enumerate(session.last_values(*[f"v(q{k})" for k in range(1, COMPARATORS + 1)])):
                 if 0.1 * vdd < level < 0.9 * vdd:
                     raise CheckError(f"comparator {k + 1} undecided at {levels[k][index]:.5f} V")
                 decisions[k].append(1 if level > 0.5 * vdd else 0)

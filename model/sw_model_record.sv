@@ -6,27 +6,7 @@ module sw_model_record;
     localparam real APPLY = 12.0;
     localparam real READ = 20.0;
 
-    real        vin;
-    real        vref;
-    logic       clk;
-    logic       rst_n;
-    logic [4:0] trim;
-    logic [3:0] dout;
-
-    sw_model model (
-        .VIN   (vin),
-        .VREF  (vref),
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .TRIM  (trim),
-        .DOUT  (dout)
-    );
-
-    initial begin
-        clk = 1'b0;
-        #(PERIOD / 2);
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    `include "sw_model_harness.svh"
 
     // one VIN a line from +levels, applied after a rising edge and sampled at the next one, and
     // each sample's code written to +codes one edge later

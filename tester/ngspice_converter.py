@@ -2,7 +2,8 @@
 
 import os
 import re
-import subprocess
+
+from ngspice_session import NgspiceSession, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LEVELS = ["speedwindow.spice", "sw_core.spice", "sw_reference.spice", "sw_array.spice", "sw_encoder_cosim.spice"]
@@ -36,11 +37,7 @@ cdout3 dout3 0 20f
 """
 
 
-class SimulationError(Exception):
-    pass
-
-
-class NgspiceConverter:
+class NgspiceConverter(NgspiceSession):
     """Whole converter at one process corner and mismatch sample; supply and temperature can move.
 
     Each probe applies VIN 12 ns after a rising edge, and the comparators decide at the next edge.
@@ -54,6 +51,7 @@ class NgspiceConverter:
     supply and temperature overtakes, since each of those starts from a new operating point.
     """
 
+    exempt = "no such vector"
     apply_delay = 12e-9
     read_delay = 11e-9
     late_read_delay = 19e-9
@@ -86,10 +84,7 @@ class NgspiceConverter:
         with open(deck, "w") as handle:
             handle.write(DECK.format(header="\n".join(header_lines), netlist=netlist, levels=levels,
                                      root=ROOT, period=period))
-        self.log = open(os.path.join(folder, log_name), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck], cwd=folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        self.marker = 0
+        super().__init__(folder, deck, log_name)
         self.owed = None
         self.settled_code = self.trim_code
         # the encoder's d_cosim instance would cut trtol to 1 and triple the time points of the
@@ -97,30 +92,6 @@ class NgspiceConverter:
         self.command("set num_threads=1", "set xtrtol=7", self.operating_point,
                      "save v(xdut.q8) v(xdut.xcore.t8) v(xdut.xcore.xarray.x8)")
         self.start()
-
-    def command(self, *lines):
-        """Send commands and return the output up to a marker echoed after them."""
-        self.marker += 1
-        tag = f"@sync{self.marker}"
-        for line in lines + (f'echo "{tag}"',):
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.flush()
-        output = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.write("".join(output))
-                raise SimulationError("ngspice ended during: " + "; ".join(lines))
-            if line.strip() == tag:
-                break
-            output.append(line)
-        text = "".join(output)
-        self.log.write(text)
-        self.log.flush()
-        for pattern in ("error", "singular", "timestep too small", "aborted"):
-            if re.search(pattern, text, re.IGNORECASE) and "no such vector" not in text:
-                raise SimulationError(f"ngspice reported '{pattern}' during: " + "; ".join(lines))
-        return text
 
     def edge(self, index):
         return self.t0 + index * self.period
@@ -150,24 +121,6 @@ class NgspiceConverter:
                 raise SimulationError(f"analysis did not run at {self.temp} C")
         self.running = True
         self.edge_index = int((when - self.t0) // self.period)
-
-    def last_values(self, *vectors):
-        """The last time point of each vector, as floats."""
-        lines = ["let last = length(time) - 1"]
-        for index, vector in enumerate(vectors):
-            lines.append(f"let value{index} = {vector}[last]")
-        names = " ".join(f"$&value{index}" for index in range(len(vectors)))
-        text = self.command(*lines, f'echo "@values {names}"')
-        match = re.search(r"^@values\s+(.*)$", text, re.MULTILINE)
-        if not match:
-            raise SimulationError(f"no value read of {', '.join(vectors)}")
-        try:
-            values = [float(value) for value in match.group(1).split()]
-        except ValueError as error:
-            raise SimulationError(f"unparsed values of {', '.join(vectors)}: {match.group(1)}") from error
-        if len(values) != len(vectors):
-            raise SimulationError(f"expected {len(vectors)} values, read {match.group(1)}")
-        return values
 
     def read_decision(self):
         """1 where comparator 8 finds VIN above its threshold, 0 below, None between the rails."""
@@ -259,13 +212,3 @@ class NgspiceConverter:
         self.owed = None
         self.settled_code = self.trim_code
         self.start()
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        finally:
-            if self.process.poll() is None:
-                self.process.kill()
-            self.log.close()

@@ -8,5 +8,5 @@ mkdir -p "$out"
 
 # iverilog prints "sorry" notes on sw_encoder's always_comb blocks, because it makes
 # them sensitive to whole vectors; the extra wake-ups do not change the results
-iverilog -g2012 -s "$bench" -o "$out/$bench.vvp" model/sw_code.sv rtl/sw_encoder.sv "rtl/bench/$bench.sv"
+iverilog -g2012 -I rtl/bench -s "$bench" -o "$out/$bench.vvp" model/sw_code.sv rtl/sw_encoder.sv "rtl/bench/$bench.sv"
 vvp -n "$out/$bench.vvp"

@@ -7,22 +7,7 @@ module sw_encoder_bench;
     localparam real PERIOD = 40.0;
     localparam int MAX_VECTORS = 4096;
 
-    logic        clk;
-    logic        rst_n;
-    logic [15:1] therm;
-    logic [3:0]  dout;
-
-    sw_encoder dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .therm (therm),
-        .code  (dout)
-    );
-
-    initial begin
-        clk = 1'b0;
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    `include "sw_encoder_harness.svh"
 
     // stimulus table
     logic [15:1] vectors [MAX_VECTORS];

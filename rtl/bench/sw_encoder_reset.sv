@@ -4,22 +4,7 @@ module sw_encoder_reset;
 
     localparam real PERIOD = 40.0;
 
-    logic        clk;
-    logic        rst_n;
-    logic [15:1] therm;
-    logic [3:0]  dout;
-
-    sw_encoder dut (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .therm (therm),
-        .code  (dout)
-    );
-
-    initial begin
-        clk = 1'b0;
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    `include "sw_encoder_harness.svh"
 
     // decisions are always 0 or 1, a fresh pattern every cycle from a fixed seed
     logic [31:0] state = 32'h2545_f491;
