@@ -140,7 +140,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Decision read before it reached Q.** With the looser time step, a hold search at ss, 1.62 V and -40 C in sample 1 found Q(8) still between the rails 11 ns after its edge, 3.8 mV from the transition, and the session stopped on an unknown code; by 15 ns Q(8) was at VDD. Where Q is between the rails at 11 ns, the session now reads it again 19 ns after the edge, before the clock falls, and the next level waits a cycle.
 
-**CI over its time.** In the CI run of 2026-12-25 on 1f636d2 the trim bench cost about 550 to 700 CPU seconds a run over its 60 runs and the thresholds bench about 150 s, about four times the budget of 12,000 CPU seconds. With the trim decks' time step and waits above, a trim run costs about 340 s (CI run of af33a8d, doc/cpu.md), and CI still needs about three times its budget. In scratch runs of one thresholds sample, device bypass switched off cost about a third more. Trip points there moved by 1 to 2.5 mV between runs that differed only in the simulator's tolerances (abstol, vntol, reltol, trtol or the step limit), because a probe within a millivolt or two of a trip can decide either way, so no setting could be judged by the trips of one sample. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
+**CI over its time.** In the CI run of 2026-12-25 on 1f636d2 the trim bench cost about 550 to 700 CPU seconds a run over its 60 runs and the thresholds bench about 150 s, about four times the budget of 12,000 CPU seconds. With the trim decks' time step and waits above, a trim run costs about 340 s (CI run of af33a8d, doc/cpu.md), and CI still needs about three times its budget. In scratch runs of one thresholds sample, device bypass switched off cost about a third more. Trip points there moved by up to 2.7 mV between runs that differed only in the simulator's tolerances (abstol, vntol, reltol, trtol or the step limit), because a probe within a millivolt or two of a trip can decide either way, so no setting could be judged by the trips of one sample. Scratch reruns of a run folder must load the kit's ngspice initialisation (the hsa compatibility mode), as signoff's runs do, or devices with several fingers are read differently and every figure moves by millivolts.
 
 **Encoder forcing a tight time step.** ngspice cuts trtol from 7 to 1 in any run that holds an XSPICE device, so the ramp, trim-sweep and trim decks, which carry the encoder in d_cosim, took about twice the time points of the decks without it. Those decks now keep the analog default with `set xtrtol=7`. At tt the ramp run took 16,400 time points and 552 CPU s against 32,700 and 991 s, with the same codes and latencies, and a trim session about 310 CPU s against 505 s, with transitions within 0.8 mV (one search step) of the tighter run. The tap ripple figure is sensitive to the step, because it interpolates the taps at the sampling edges, where the clock's feedthrough moves them: on the same tree at tt it read 1.01 mV with xtrtol 7 and 0.84 mV with trtol 1 (the CI run before the wire loads returned read 0.71 mV), so the looser step adds about 0.2 mV to a row that is missed either way.
 
