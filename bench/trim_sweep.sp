@@ -42,7 +42,7 @@ cdout3 dout3 0 20f
 
 .control
 set num_threads=1
-* the encoder's d_cosim instance would cut trtol to 1 and triple the time points of the
+* the encoder's d_cosim instance would cut trtol to 1 and double the time points of the
 * analog array, so the analog default is kept, as in the decks without the encoder
 set xtrtol=7
 * operating point by 3 us of transient from the reference's node sets, which are its solution at

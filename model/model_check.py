@@ -340,8 +340,8 @@ def run_batch(folder, name):
         text = handle.read()
     if result.returncode != 0:
         raise CheckError(f"ngspice exited with {result.returncode} on {name}.sp")
-    for pattern in (r"^\s*error", "singular", "timestep too small", "aborted"):
-        if re.search(pattern, text, re.IGNORECASE | re.MULTILINE):
+    for pattern in Session.failures:
+        if re.search(pattern, text, Session.flags):
             raise CheckError(f"ngspice reported '{pattern}' in {name}.log")
 
 
@@ -377,7 +377,7 @@ cdout1 dout1 0 20f
 cdout2 dout2 0 20f
 cdout3 dout3 0 20f
 .control
-* the encoder's d_cosim instance would cut trtol to 1 and triple the time points of the array
+* the encoder's d_cosim instance would cut trtol to 1 and double the time points of the array
 set xtrtol=7
 {operating_point}
 save {saved}

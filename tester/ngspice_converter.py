@@ -85,9 +85,7 @@ class NgspiceConverter(NgspiceSession):
             handle.write(DECK.format(header="\n".join(header_lines), netlist=netlist, levels=levels,
                                      root=ROOT, period=period))
         super().__init__(folder, deck, log_name)
-        self.owed = None
-        self.settled_code = self.trim_code
-        # the encoder's d_cosim instance would cut trtol to 1 and triple the time points of the
+        # the encoder's d_cosim instance would cut trtol to 1 and double the time points of the
         # analog array, so the analog default is kept, as in the decks without the encoder
         self.command("set num_threads=1", "set xtrtol=7", self.operating_point,
                      "save v(xdut.q8) v(xdut.xcore.t8) v(xdut.xcore.xarray.x8)")
@@ -103,6 +101,8 @@ class NgspiceConverter(NgspiceSession):
         window moves every VX, which the servos take microseconds to bring back.
         """
         self.edge_index = 0
+        self.owed = None
+        self.settled_code = self.trim_code
         self.running = False
         self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
         self.run_to(self.edge(2) + self.apply_delay)
@@ -209,6 +209,4 @@ class NgspiceConverter(NgspiceSession):
         # trim before the operating point, because the buffer takes microseconds to move the ladder
         self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_point)
         self.set_trim(self.trim_code)
-        self.owed = None
-        self.settled_code = self.trim_code
         self.start()
