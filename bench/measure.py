@@ -74,6 +74,25 @@ def ramp_faults(codes, bits=4):
     return {"missing": missing, "out_of_order": out_of_order, "unknown": unknown}
 
 
+def reversals(levels, codes):
+    """Reads that move against the input: a lower code after a rise, a higher one after a fall.
+
+    levels[i] is the input at the sampling edge of codes[i]; a pair with an unknown code or an
+    unchanged input is not counted.
+    """
+    if len(levels) != len(codes):
+        raise MeasureError(f"{len(levels)} input levels against {len(codes)} codes")
+    count = 0
+    for index in range(1, len(codes)):
+        before, after = codes[index - 1], codes[index]
+        if before is None or after is None:
+            continue
+        rise = levels[index] - levels[index - 1]
+        if (rise > 0 and after < before) or (rise < 0 and after > before):
+            count += 1
+    return count
+
+
 def latency(codes, expected):
     """Index of the first read from which the expected code holds to the end, else None.
 
