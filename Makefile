@@ -1,10 +1,9 @@
 CELLS := sw_comparator sw_opamp sw_bias sw_ladder sw_trim_select
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# one worker a core, and at least 8
-JOBS ?= $(shell cores=$$(nproc); if [ $$cores -gt 8 ]; then echo $$cores; else echo 8; fi)
+# at most eight simulations at once in all
+JOBS ?= 8
 SIGNOFF ?= signoff
 MACRO ?= signoff/speedwindow.toml
-BLOCK_JOBS ?= 2
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -69,21 +68,22 @@ $(ENCODER): build/encoder/sw_encoder.v rtl/netlist_spice.tcl
 tests: all
 	python3 -m pytest -q tests
 
-# sign-off of every configuration
-# the drawn blocks' configurations run beside the macro's, whose last runs leave cores idle
+# sign-off of every configuration: the drawn blocks' configurations side by side, the core with
+# all but one worker a block, then the macro's with every worker
 signoff: all
 	@mkdir -p build/logs
-	@jobs=""; \
+	@jobs=""; blocks=$(words $(filter-out $(MACRO),$(CONFIGS))); \
 	for config in $(filter-out $(MACRO),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config -j $(BLOCK_JOBS) > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+		workers=1; [ $$name = sw_array ] && workers=$$(($(JOBS) - blocks + 1)); \
+		$(SIGNOFF) run $$config -j $$workers > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; \
-	$(SIGNOFF) run $(MACRO) -j $(JOBS) || status=1; \
 	for job in $$jobs; do \
 		wait $${job%%:*} || status=1; \
 		cat build/logs/$${job#*:}.log; \
 	done; \
+	$(SIGNOFF) run $(MACRO) -j $(JOBS) || status=1; \
 	exit $$status
 
 check: tests signoff
