@@ -1,8 +1,9 @@
-* speedwindow with the drawn core on a slow ramp across the 7-to-8 transition
+* speedwindow with its drawn comparators and ladder on a slow ramp across the 7-to-8 transition
 
 .include ../netlist/speedwindow.spice
 .include ../netlist/sw_core.spice
 .include ../netlist/sw_reference.spice
+.include ../netlist/sw_array.spice
 .include ../netlist/sw_encoder_cosim.spice
 .model sw_encoder_logic d_cosim simulation="$ROOT/build/cosim/sw_encoder_cosim.so"
 
