@@ -68,14 +68,15 @@ $(ENCODER): build/encoder/sw_encoder.v rtl/netlist_spice.tcl
 tests: all
 	python3 -m pytest -q tests
 
-# sign-off of every configuration: the drawn blocks' configurations side by side, the core with
-# all but one worker a block, then the macro's with every worker
+# sign-off of every configuration: the other configurations side by side, with the workers that
+# BLOCK_WORKERS gives them (eight in all) and one for each of the rest, then the macro's with JOBS
+BLOCK_WORKERS ?= sw_array:3 speedwindow_drawn:3 sw_comparator:1 sw_ladder:1
 signoff: all
 	@mkdir -p build/logs
-	@jobs=""; blocks=$(words $(filter-out $(MACRO),$(CONFIGS))); \
+	@jobs=""; \
 	for config in $(filter-out $(MACRO),$(CONFIGS)); do \
 		name=$$(basename $$config .toml); \
-		workers=1; [ $$name = sw_array ] && workers=$$(($(JOBS) - blocks + 1)); \
+		workers=1; for entry in $(BLOCK_WORKERS); do [ $${entry%%:*} = $$name ] && workers=$${entry#*:}; done; \
 		$(SIGNOFF) run $$config -j $$workers > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; \
