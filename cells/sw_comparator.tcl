@@ -17,12 +17,14 @@ set sizes {
     pair_switch_n_width 2
     pair_switch_p_width 4
     pair_switch_length 0.3
-    reset_n_width 0.75
-    reset_p_width 1.8
+    reset_n_width 1.12
+    reset_p_width 2.7
     reset_length 2.4
     servo_n_width 0.42
     servo_p_width 1.0
     servo_length 4.3
+    drive_n_width 0.84
+    drive_p_width 2.0
     load_n_width 0.42
     load_p_width 1.0
     load_length 4
@@ -53,17 +55,16 @@ proc tristate {prefix input output enable enable_bar n_width p_width length reas
     nmos ${prefix}N $n_width $length ${prefix}_NB $input VSS "ratio of the arm inverters"
 }
 
-# a clocked tri-state inverter of short devices, for the logic that follows the pair
-proc logic_tristate {prefix input output enable enable_bar} {
-    pmos ${prefix}PE 0.84 0.15 ${prefix}_PT $enable_bar VDD "enable"
-    pmos ${prefix}P 0.84 0.15 $output $input ${prefix}_PT "twice n width for equal edges"
-    nmos ${prefix}N 0.42 0.15 $output $input ${prefix}_NB "minimum size"
-    nmos ${prefix}NE 0.42 0.15 ${prefix}_NB $enable VSS "enable"
-}
-
 proc inverter {prefix input output {reason "minimum size"}} {
     pmos ${prefix}P 0.84 0.15 $output $input VDD "twice n width for equal edges"
     nmos ${prefix}N 0.42 0.15 $output $input VSS $reason
+}
+
+proc nand {prefix first second output} {
+    pmos ${prefix}P1 0.84 0.15 $output $first VDD "twice n width"
+    pmos ${prefix}P2 0.84 0.15 $output $second VDD "parallel to p1"
+    nmos ${prefix}N1 0.42 0.15 $output $first ${prefix}_M "minimum size"
+    nmos ${prefix}N2 0.42 0.15 ${prefix}_M $second VSS "minimum size"
 }
 
 header cells/sw_comparator.tcl
@@ -96,7 +97,7 @@ pmos MCLP 3.36 0.15 CLKL CLKB VDD "sharp local edges, so the pair's two switches
 nmos MCLN 1.68 0.15 CLKL CLKB VSS "half the pfet width"
 
 group "arm reset while clk is high"
-tristate MRSP VPA VPA CLKL CLKB $reset_n_width $reset_p_width $reset_length "1.8 um2 a device, strong enough to clear a rail in 10 ns at ss"
+tristate MRSP VPA VPA CLKL CLKB $reset_n_width $reset_p_width $reset_length "2.7 um2 a device, clears an arm driven to a rail within half a clock at ss"
 tristate MRSN VNA VNA CLKL CLKB $reset_n_width $reset_p_width $reset_length "equal to mrsp"
 
 # without a load an arm has a dc gain near 400 while clk is held low, and the servo then rings
@@ -107,8 +108,8 @@ plvt MLDNP $load_p_width $load_length VNA VNA VDD "equal to mldpp"
 nmos MLDNN $load_n_width $load_length VNA VNA VSS "equal to mldpn"
 
 group "arm outputs onto the pair while clk is low"
-tristate MINV2 VPA DP WIN WINB $servo_n_width $servo_p_width $servo_length "same as the servo, so it trips where the servo holds vna"
-tristate MINV4 VNA DN WIN WINB $servo_n_width $servo_p_width $servo_length "equal to minv2"
+tristate MINV2 VPA DPW WIN WINB $drive_n_width $drive_p_width $servo_length "twice the servo's width at its length, so it trips where the servo holds vna"
+tristate MINV4 VNA DNW WIN WINB $drive_n_width $drive_p_width $servo_length "equal to minv2"
 
 group "servo on the reference arm"
 tristate MSRV VNA VXS WIN WINB $servo_n_width $servo_p_width $servo_length "weak, with c_int sets the crossover below 1 MHz while clk is held low"
@@ -123,15 +124,26 @@ group "regenerative pair while clk is high"
 # minimum devices at ss differ in threshold by up to 0.2 V, which decided the pair when dp and dn
 # both sat near a rail, and with regular devices the pair barely regenerates at mid-rail at ss and
 # -40 C, where the two thresholds add up to more than the supply
+# the switches sit next to dp and dn, so while clk is low the input pfets hold their drains at vdd
+# and the nfet drains are held at vss; a floating node here kept the last decision and made the
+# decisions alternate near the threshold
 proc pair_half {prefix input output} {
     global pair_n_width pair_p_width pair_length pair_switch_n_width pair_switch_p_width pair_switch_length
-    pmos ${prefix}PE $pair_switch_p_width $pair_switch_length ${prefix}_PT CLKB VDD "switch, 1.2 um2 for matched closing"
-    plvt ${prefix}P $pair_p_width $pair_length $output $input ${prefix}_PT "1 um2 for offset"
-    nlvt ${prefix}N $pair_n_width $pair_length $output $input ${prefix}_NB "0.5 um2 for offset"
-    nmos ${prefix}NE $pair_switch_n_width $pair_switch_length ${prefix}_NB CLKL VSS "switch, 0.6 um2 for matched closing"
+    plvt ${prefix}P $pair_p_width $pair_length ${prefix}_PT $input VDD "1 um2 for offset"
+    pmos ${prefix}PE $pair_switch_p_width $pair_switch_length $output CLKB ${prefix}_PT "switch, 1.2 um2 for matched closing"
+    nmos ${prefix}NE $pair_switch_n_width $pair_switch_length $output CLKL ${prefix}_NB "switch, 0.6 um2 for matched closing"
+    nlvt ${prefix}N $pair_n_width $pair_length ${prefix}_NB $input VSS "0.5 um2 for offset"
+    nmos ${prefix}CL 0.42 0.15 ${prefix}_NB CLKB VSS "holds the nfet drain at vss while clk is low"
 }
 pair_half MPRP DN DP
 pair_half MPRN DP DN
+
+# inv2 and inv4 reach the pair only through switches that open as clk rises, so the pair regenerates
+# on its own nodes and the long window nodes never swing with a decision
+nmos MWSP 0.42 0.15 DPW WIN DP "window switch"
+nmos MWSN 0.42 0.15 DNW WIN DN "equal to mwsp"
+nmos MWHP 0.42 0.15 DPW WINB VSS "holds the window node at vss while the window is closed"
+nmos MWHN 0.42 0.15 DNW WINB VSS "equal to mwhp"
 
 group "pair cleared from the falling edge until the drive window is open"
 proc slow_inverter {prefix input output} {
@@ -162,28 +174,25 @@ nmos MWINN1 0.42 0.15 WIN CLKL VSS "minimum size"
 nmos MWINN2 0.42 0.15 WIN CD4 VSS "minimum size"
 inverter MWINI WIN WINB
 
-# dpb and dnb start every decision from ground, so no decision kicks the pair towards itself
-group "resolved flag, dp xor dn, low while clk is low"
-logic_tristate MXIP DP DPB CLKL CLKB
-logic_tristate MXIN DN DNB CLKL CLKB
-nmos MXRP 0.42 0.15 DPB CLKB VSS "precharge while clk is low"
-nmos MXRN 0.42 0.15 DNB CLKB VSS "precharge while clk is low"
-proc nand {prefix first second output} {
-    pmos ${prefix}P1 0.84 0.15 $output $first VDD "twice n width"
-    pmos ${prefix}P2 0.84 0.15 $output $second VDD "parallel to p1"
-    nmos ${prefix}N1 0.42 0.15 $output $first ${prefix}_M "minimum size"
-    nmos ${prefix}N2 0.42 0.15 ${prefix}_M $second VSS "minimum size"
-}
-nand MXA DP DNB XA
-nand MXB DN DPB XB
+# dp and dn drive only the gates of static inverters, whose outputs rest at vdd while clk is low,
+# so the flag logic hands no charge of the last decision back to the pair
+group "resolved flag, dp xor dn past the buffers, low while clk is low"
+plvt MBPP 0.84 0.35 DPB DP VDD "lvt, trips about 0.13 V above the pair's own trip level at ss"
+nmos MBPN 0.42 0.15 DPB DP VSS "minimum size"
+plvt MBNP 0.84 0.35 DNB DN VDD "equal to mbpp"
+nmos MBNN 0.42 0.15 DNB DN VSS "minimum size"
+inverter MBD DPB DPD "drives the flag and the output stage, so their state never reaches dp"
+inverter MBE DNB DND "equal to mbd"
+nand MXA DPB DND XA
+nand MXB DNB DPD XB
 nand MXF XA XB FLAG
 
 group "output stage, takes a flagged decision while clk is high"
 nand MEN FLAG CLKL ENB
 inverter MENI ENB EN
 pmos MOUTPE 1.68 0.15 MOUT_PT ENB VDD "wide, beats the keeper at ss and -40 C"
-pmos MOUTP 1.68 0.15 QI DNB MOUT_PT "wide, beats the keeper at ss and -40 C"
-nmos MOUTN 0.42 0.15 QI DNB MOUT_NB "minimum size"
+pmos MOUTP 1.68 0.15 QI DPD MOUT_PT "wide, beats the keeper at ss and -40 C"
+nmos MOUTN 0.42 0.15 QI DPD MOUT_NB "minimum size"
 nmos MOUTNE 0.42 0.15 MOUT_NB EN VSS "enable"
 inverter MQ QI Q "drives the encoder input"
 pmos MKP 0.42 4 QI Q VDD "weak keeper, loses to the output tri-state"
@@ -191,7 +200,7 @@ nmos MKN 0.42 4 QI Q VSS "weak keeper"
 
 # the drawn cell's own schematic, for LVS, is this one less its ideal capacitors
 group "estimated wire loads"
-foreach {net value} {VP 5f VN 5f VX 5f VXO 3f VXS 3f VPA 3f VNA 3f DP 2f DN 2f QI 2f Q 3f} {
+foreach {net value} {VP 5f VN 5f VX 5f VXO 3f VXS 3f VPA 3f VNA 3f DPW 18f DNW 18f DP 4f DN 4f QI 2f Q 3f} {
     wire_load C$net $net $value
 }
 

@@ -233,3 +233,8 @@ The first cell's servo limit-cycled, so the comparator was redesigned around a s
      - datasheet error
      - The ports table states up to 180 uA and about 15 pF.
      - the ports table in README.md; the datasheet when written
+   * - R18
+     - On a slow ramp the drawn comparator's decisions alternate over up to 6 mV at ss, as floating nodes keep the last decision.
+     - degrades ramp codes
+     - No floating node at DP, DN or the flag inputs.
+     - comparator_ramp_reversals, centre_ramp_steps_back

@@ -20,12 +20,14 @@ set pair_length 0.5
 set pair_switch_n_width 2
 set pair_switch_p_width 4
 set pair_switch_length 0.3
-set reset_n_width 0.75
-set reset_p_width 1.8
+set reset_n_width 1.12
+set reset_p_width 2.7
 set reset_length 2.4
 set servo_n_width 0.42
 set servo_p_width 1.0
 set servo_length 4.3
+set drive_n_width 0.84
+set drive_p_width 2.0
 set load_n_width 0.42
 set load_p_width 1.0
 set load_length 4
@@ -120,15 +122,16 @@ proc strip {name lower_rail upper_rail columns} {
     lappend strips [list $name $lower_rail $upper_rail [uplevel #0 [list subst $columns]]]
 }
 
+# inv4's inner nodes face the rails of the servo's input devices, as inv2's face the rails of the
+# servo's gate-only replica, because 1 fF between inv4's and the servo's inner nodes alone moved the
+# threshold by 1.5 mV at ss
 strip analog VSS VDD {
-    {{MCLN n 1.68 0.15 CLKL CLKB VSS} {MCLP p 3.36 0.15 CLKL CLKB VDD}}
-    {{MCKN n 0.84 0.15 CLKB CLK VSS} {MCKP p 1.68 0.15 CLKB CLK VDD}}
     {{MINTN n $integrator_n_width $integrator_length VXO VXS VSS} {MINTP p $integrator_p_width $integrator_length VXO VXS VDD}}
     {{MSRVDN n $servo_n_width $servo_length VSS VPA VSS} {MSRVDP lvt $servo_p_width $servo_length VDD VPA VDD}}
-    {{MINV2N n $servo_n_width $servo_length VSS VPA MINV2_NB} {MINV2P lvt $servo_p_width $servo_length MINV2_PT VPA VDD}}
-    {{MINV2NE n 0.84 0.15 MINV2_NB WIN DP} {MRSPPE p 1.68 0.15 VPA CLKB MRSP_PT}}
-    {{MRSPNE n 0.84 0.15 VPA CLKL MRSP_NB} {MINV2PE p 1.68 0.15 DP WINB MINV2_PT}}
-    {{MRSPN n $reset_n_width $reset_length MRSP_NB VPA VSS} {MRSPP lvt $reset_p_width $reset_length VDD VPA MRSP_PT}}
+    {{MINV2N n $drive_n_width $servo_length VSS VPA MINV2_NB} {MINV2P lvt $drive_p_width $servo_length MINV2_PT VPA VDD}}
+    {{MINV2NE n 0.84 0.15 MINV2_NB WIN DPW} {MINV2PE p 1.68 0.15 MINV2_PT WINB DPW}}
+    {{MRSPNE n 0.84 0.15 MRSP_NB CLKL VPA} {MRSPPE p 1.68 0.15 MRSP_PT CLKB VPA}}
+    {{MRSPN n $reset_n_width $reset_length VSS VPA MRSP_NB} {MRSPP lvt $reset_p_width $reset_length VDD VPA MRSP_PT}}
     {{MLDPN n $load_n_width $load_length VSS VPA VPA} {MLDPP lvt $load_p_width $load_length VDD VPA VPA}}
     {{DUMMY n $first_n_finger $first_n_length VSS VSS VSS} {DUMMY lvt $first_p_finger $first_p_length VDD VDD VDD}}
     {{MINV1N n $first_n_finger $first_n_length VPA VP VSS} {MINV1P lvt $first_p_finger $first_p_length VPA VP VDD}}
@@ -138,61 +141,73 @@ strip analog VSS VDD {
     {{MINV1N n $first_n_finger $first_n_length VSS VP VPA} {MINV1P lvt $first_p_finger $first_p_length VDD VP VPA}}
     {{DUMMY n $first_n_finger $first_n_length VSS VSS VSS} {DUMMY lvt $first_p_finger $first_p_length VDD VDD VDD}}
     {{MLDNN n $load_n_width $load_length VNA VNA VSS} {MLDNP lvt $load_p_width $load_length VNA VNA VDD}}
-    {{MRSNN n $reset_n_width $reset_length VSS VNA MRSN_NB} {MRSNP lvt $reset_p_width $reset_length MRSN_PT VNA VDD}}
-    {{MRSNNE n 0.84 0.15 MRSN_NB CLKL VNA} {MINV4PE p 1.68 0.15 MINV4_PT WINB DN}}
-    {{MINV4NE n 0.84 0.15 DN WIN MINV4_NB} {MRSNPE p 1.68 0.15 MRSN_PT CLKB VNA}}
-    {{MINV4N n $servo_n_width $servo_length MINV4_NB VNA VSS} {MINV4P lvt $servo_p_width $servo_length VDD VNA MINV4_PT}}
-    {{MSRVN n $servo_n_width $servo_length VSS VNA MSRV_NB} {MSRVP lvt $servo_p_width $servo_length MSRV_PT VNA VDD}}
+    {{MRSNN n $reset_n_width $reset_length MRSN_NB VNA VSS} {MRSNP lvt $reset_p_width $reset_length MRSN_PT VNA VDD}}
+    {{MRSNNE n 0.84 0.15 VNA CLKL MRSN_NB} {MRSNPE p 1.68 0.15 VNA CLKB MRSN_PT}}
+    {{MINV4NE n 0.84 0.15 DNW WIN MINV4_NB} {MINV4PE p 1.68 0.15 DNW WINB MINV4_PT}}
+    {{MINV4N n $drive_n_width $servo_length MINV4_NB VNA VSS} {MINV4P lvt $drive_p_width $servo_length VDD VNA MINV4_PT}}
+    {{MSRVN n $servo_n_width $servo_length MSRV_NB VNA VSS} {MSRVP lvt $servo_p_width $servo_length VDD VNA MSRV_PT}}
     {{MSRVNE n 0.84 0.15 MSRV_NB WIN VXS} {MSRVPE p 1.68 0.15 MSRV_PT WINB VXS}}
 }
 
 strip logic VDD VSS {
-    {{MDL1P p 0.84 1 CD1 CLKL VDD} {MDL1N n 0.42 1 CD1 CLKL VSS}}
-    {{MDL2P p 0.84 1 VDD CD1 CD2} {MDL2N n 0.42 1 VSS CD1 CD2}}
-    {{MDL3P p 0.84 1 CD3 CD2 VDD} {MDL3N n 0.42 1 CD3 CD2 VSS}}
-    {{MDL4P p 0.84 1 VDD CD3 CD4} {MDL4N n 0.42 1 VSS CD3 CD4}}
-    {{MDL5P p 0.84 1 CD5 CD4 VDD} {MDL5N n 0.42 1 CD5 CD4 VSS}}
-    {{MWINP1 p 0.84 0.15 WINT CLKL VDD} {MWINN1 n 0.42 0.15 WIN CLKL VSS}}
-    {{MWINP2 p 0.84 0.15 WINT CD4 WIN} {MWINN2 n 0.42 0.15 VSS CD4 WIN}}
-    {{MWINIP p 0.84 0.15 VDD WIN WINB} {MWININ n 0.42 0.15 VSS WIN WINB}}
-    {{MEQP1 p 0.84 0.15 VDD CLKL EQT} {MEQN1 n 0.42 0.15 EQ CLKL VSS}}
-    {{MEQP2 p 0.84 0.15 EQT CD5 EQ} {MEQN2 n 0.42 0.15 VSS CD5 EQ}}
-    {{MXAP2 p 0.84 0.15 XA DNB VDD} {MXAN2 n 0.42 0.15 VSS DNB MXA_M}}
-    {{MXAP1 p 0.84 0.15 VDD DP XA} {MXAN1 n 0.42 0.15 MXA_M DP XA}}
-    {{} {MXRP n 0.42 0.15 DPB CLKB VSS}}
-    {{MXIPPE p 0.84 0.15 VDD CLKB MXIP_PT} {MXIPNE n 0.42 0.15 VSS CLKL MXIP_NB}}
-    {{MXIPP p 0.84 0.15 MXIP_PT DP DPB} {MXIPN n 0.42 0.15 MXIP_NB DP DPB}}
+    {{MBPP lvt 0.84 0.35 VDD DP DPB} {MBPN n 0.42 0.15 VSS DP DPB}}
+    {{} {MWHP n 0.42 0.15 VSS WINB DPW}}
+    {{} {MWSP n 0.42 0.15 DPW WIN DP}}
     {{} {MEQP n 0.84 0.15 DP EQ VSS}}
-    {{MPRPPE p $pair_switch_p_width $pair_switch_length VDD CLKB MPRP_PT} {MPRPNE n $pair_switch_n_width $pair_switch_length VSS CLKL MPRP_NB}}
-    {{MPRPP lvt $pair_p_width $pair_length MPRP_PT DN DP} {MPRPN nlvt $pair_n_width $pair_length MPRP_NB DN DP}}
+    {{} {MPRPCL n 0.42 0.15 VSS CLKB MPRP_NB}}
+    {{MPRPP lvt $pair_p_width $pair_length VDD DN MPRP_PT} {MPRPN nlvt $pair_n_width $pair_length VSS DN MPRP_NB}}
+    {{MPRPPE p $pair_switch_p_width $pair_switch_length MPRP_PT CLKB DP} {MPRPNE n $pair_switch_n_width $pair_switch_length MPRP_NB CLKL DP}}
     |
-    {{MPRNP lvt $pair_p_width $pair_length DN DP MPRN_PT} {MPRNN nlvt $pair_n_width $pair_length DN DP MPRN_NB}}
-    {{MPRNPE p $pair_switch_p_width $pair_switch_length MPRN_PT CLKB VDD} {MPRNNE n $pair_switch_n_width $pair_switch_length MPRN_NB CLKL VSS}}
+    {{MPRNPE p $pair_switch_p_width $pair_switch_length DN CLKB MPRN_PT} {MPRNNE n $pair_switch_n_width $pair_switch_length DN CLKL MPRN_NB}}
+    {{MPRNP lvt $pair_p_width $pair_length MPRN_PT DP VDD} {MPRNN nlvt $pair_n_width $pair_length MPRN_NB DP VSS}}
+    {{} {MPRNCL n 0.42 0.15 MPRN_NB CLKB VSS}}
     {{} {MEQN n 0.84 0.15 VSS EQ DN}}
-    {{MXINP p 0.84 0.15 DNB DN MXIN_PT} {MXINN n 0.42 0.15 DNB DN MXIN_NB}}
-    {{MXINPE p 0.84 0.15 MXIN_PT CLKB VDD} {MXINNE n 0.42 0.15 MXIN_NB CLKL VSS}}
-    {{} {MXRN n 0.42 0.15 VSS CLKB DNB}}
-    {{MXBP1 p 0.84 0.15 XB DN VDD} {MXBN1 n 0.42 0.15 XB DN MXB_M}}
-    {{MXBP2 p 0.84 0.15 VDD DPB XB} {MXBN2 n 0.42 0.15 MXB_M DPB VSS}}
-    {{MXFP1 p 0.84 0.15 VDD XA FLAG} {MXFN1 n 0.42 0.15 MXF_M XA FLAG}}
-    {{MXFP2 p 0.84 0.15 FLAG XB VDD} {MXFN2 n 0.42 0.15 VSS XB MXF_M}}
-    {{MENP1 p 0.84 0.15 VDD FLAG ENB} {MENN1 n 0.42 0.15 MEN_M FLAG ENB}}
-    {{MENP2 p 0.84 0.15 ENB CLKL VDD} {MENN2 n 0.42 0.15 VSS CLKL MEN_M}}
-    {{MENIP p 0.84 0.15 EN ENB VDD} {MENIN n 0.42 0.15 EN ENB VSS}}
-    {{MOUTPE p 1.68 0.15 VDD ENB MOUT_PT} {MOUTNE n 0.42 0.15 VSS EN MOUT_NB}}
-    {{MOUTP p 1.68 0.15 MOUT_PT DNB QI} {MOUTN n 0.42 0.15 MOUT_NB DNB QI}}
-    {{MQP p 0.84 0.15 VDD QI Q} {MQN n 0.42 0.15 VSS QI Q}}
-    {{MKP p 0.42 4 QI Q VDD} {MKN n 0.42 4 QI Q VSS}}
+    {{} {MWSN n 0.42 0.15 DN WIN DNW}}
+    {{} {MWHN n 0.42 0.15 DNW WINB VSS}}
+    {{MBNP lvt 0.84 0.35 DNB DN VDD} {MBNN n 0.42 0.15 DNB DN VSS}}
+}
+
+# the clock, timing and output logic stand in a strip of their own, so that the summing, window
+# and pair nodes pass only their mirror images
+strip control VSS VDD {
+    {{MCKN n 0.84 0.15 CLKB CLK VSS} {MCKP p 1.68 0.15 CLKB CLK VDD}}
+    {{MCLN n 1.68 0.15 CLKL CLKB VSS} {MCLP p 3.36 0.15 CLKL CLKB VDD}}
+    {{MDL1N n 0.42 1 CD1 CLKL VSS} {MDL1P p 0.84 1 CD1 CLKL VDD}}
+    {{MDL2N n 0.42 1 VSS CD1 CD2} {MDL2P p 0.84 1 VDD CD1 CD2}}
+    {{MDL3N n 0.42 1 CD3 CD2 VSS} {MDL3P p 0.84 1 CD3 CD2 VDD}}
+    {{MDL4N n 0.42 1 VSS CD3 CD4} {MDL4P p 0.84 1 VDD CD3 CD4}}
+    {{MDL5N n 0.42 1 CD5 CD4 VSS} {MDL5P p 0.84 1 CD5 CD4 VDD}}
+    {{MWINN1 n 0.42 0.15 WIN CLKL VSS} {MWINP1 p 0.84 0.15 WINT CLKL VDD}}
+    {{MWINN2 n 0.42 0.15 VSS CD4 WIN} {MWINP2 p 0.84 0.15 WINT CD4 WIN}}
+    {{MWININ n 0.42 0.15 VSS WIN WINB} {MWINIP p 0.84 0.15 VDD WIN WINB}}
+    {{MEQN1 n 0.42 0.15 EQ CLKL VSS} {MEQP1 p 0.84 0.15 VDD CLKL EQT}}
+    {{MEQN2 n 0.42 0.15 VSS CD5 EQ} {MEQP2 p 0.84 0.15 EQT CD5 EQ}}
+    {{MBDN n 0.42 0.15 DPD DPB VSS} {MBDP p 0.84 0.15 DPD DPB VDD}}
+    {{MBEN n 0.42 0.15 VSS DNB DND} {MBEP p 0.84 0.15 VDD DNB DND}}
+    |
+    {{MXAN1 n 0.42 0.15 XA DPB MXA_M} {MXAP1 p 0.84 0.15 XA DPB VDD}}
+    {{MXAN2 n 0.42 0.15 MXA_M DND VSS} {MXAP2 p 0.84 0.15 VDD DND XA}}
+    {{MXBN1 n 0.42 0.15 XB DNB MXB_M} {MXBP1 p 0.84 0.15 XB DNB VDD}}
+    {{MXBN2 n 0.42 0.15 MXB_M DPD VSS} {MXBP2 p 0.84 0.15 VDD DPD XB}}
+    {{MXFN1 n 0.42 0.15 FLAG XA MXF_M} {MXFP1 p 0.84 0.15 FLAG XA VDD}}
+    {{MXFN2 n 0.42 0.15 MXF_M XB VSS} {MXFP2 p 0.84 0.15 VDD XB FLAG}}
+    {{MENN1 n 0.42 0.15 MEN_M FLAG ENB} {MENP1 p 0.84 0.15 VDD FLAG ENB}}
+    {{MENN2 n 0.42 0.15 VSS CLKL MEN_M} {MENP2 p 0.84 0.15 ENB CLKL VDD}}
+    {{MENIN n 0.42 0.15 EN ENB VSS} {MENIP p 0.84 0.15 EN ENB VDD}}
+    {{MOUTNE n 0.42 0.15 VSS EN MOUT_NB} {MOUTPE p 1.68 0.15 VDD ENB MOUT_PT}}
+    {{MOUTN n 0.42 0.15 MOUT_NB DPD QI} {MOUTP p 1.68 0.15 MOUT_PT DPD QI}}
+    {{MQN n 0.42 0.15 VSS QI Q} {MQP p 0.84 0.15 VDD QI Q}}
+    {{MKN n 0.42 4 QI Q VSS} {MKP p 0.42 4 QI Q VDD}}
 }
 
 # side lanes, inner first
-set left_lanes {VP VIN VX CLKB CLKL WIN WINB VSS DP VDD CLK VXO VXS}
-set right_lanes {VN VT VX CLKB CLKL WIN WINB VSS DN VDD Q}
+set left_lanes {VP VIN VX CLKB CLKL WIN WINB EQ VSS DPW VDD DPB CLK VXO VXS}
+set right_lanes {VN VT VX CLKB CLKL WIN WINB EQ VSS DNW VDD DNB Q}
 set ports {VDD VSS VIN VT CLK Q VXO VX}
 
 # a femtofarad more of clock or plate coupling on one side moved the threshold by several
 # millivolts, so these pairs run mirrored, between shield tracks of VSS and lanes alike
-set pairs {{DP DN} {VPA VNA} {VP VN}}
+set pairs {{DP DN} {DPW DNW} {VPA VNA} {VP VN}}
 
 drc off
 units internal
@@ -490,7 +505,7 @@ proc assign_tracks {pins} {
     return [list $spans $tracks]
 }
 
-foreach name {resistors analog logic} {
+foreach name {resistors analog logic control} {
     lassign [assign_tracks [dict get $channels $name pins]] spans tracks
     dict set channels $name spans $spans
     dict set channels $name tracks $tracks
@@ -511,7 +526,7 @@ proc channel_tracks {name bottom} {
 
 set rail [expr {[channel_tracks resistors [expr {$band_top + $space}]] + $space + $rail_half}]
 set rails [list [list $rail VSS]]
-foreach name {analog logic} {
+foreach name {analog logic control} {
     set reach [dict get $channels $name reach]
     dict set channels $name lower_diff [expr {$rail + $rail_to_diff}]
     set top [channel_tracks $name [expr {$rail + $rail_to_diff + [dict get $reach lower] + $space}]]
@@ -523,7 +538,7 @@ foreach name {analog logic} {
 
 # lane check
 set reached {}
-foreach name {resistors analog logic} {
+foreach name {resistors analog logic control} {
     foreach net [dict keys [dict get $channels $name spans]] {
         if {[net_of $net] eq $net} {
             dict lappend reached $net $name
@@ -549,7 +564,7 @@ proc lane_stop {net y} {
 
 # tracks
 set height_of {}
-foreach name {resistors analog logic} {
+foreach name {resistors analog logic control} {
     set spans [dict get $channels $name spans]
     foreach track [dict get $channels $name tracks] y [dict get $channels $name heights] {
         foreach net $track {
@@ -565,7 +580,7 @@ foreach name {resistors analog logic} {
 
 # devices and risers
 set well {}
-foreach name {analog logic} {
+foreach name {analog logic control} {
     set channel [dict get $channels $name]
     foreach entry [dict get $channel placed] {
         lassign $entry side device cell offset
@@ -590,7 +605,8 @@ foreach name {analog logic} {
         getcell $cellname child 0 0
         if {[string match p* [dict get $models $model]]} {
             lassign $bounds bx0 by0 bx1 by1
-            lappend well [list [expr {$offset + $bx0}] [expr {$dy + $by0}] [expr {$offset + $bx1}] [expr {$dy + $by1}]]
+            dict lappend well [expr {$name eq "control" ? "top" : "middle"}] \
+                [list [expr {$offset + $bx0}] [expr {$dy + $by0}] [expr {$offset + $bx1}] [expr {$dy + $by1}]]
         }
         if {$left eq $rail_net && $gate eq $rail_net && $right eq $rail_net} {
             set reach [expr {$side eq "lower" ? $py1 : $py0}]
@@ -617,9 +633,17 @@ foreach name {analog logic} {
 }
 
 # well, taps and rails
-lassign [hull {*}[lmap box $well {list [lindex $box 0] [lindex $box 2]}]] x0 x1
-lassign [hull {*}[lmap box $well {list [lindex $box 1] [lindex $box 3]}]] y0 y1
-rect nwell [expr {min($x0, -$half - 76)}] $y0 [expr {max($x1, $half + 76)}] $y1
+# the analog strip's pfets and the logic strip's share one well around their VDD rail, and the
+# control strip's pfets have their own under the top rail
+foreach group {middle top} {
+    set boxes [dict get $well $group]
+    lassign [hull {*}[lmap box $boxes {list [lindex $box 0] [lindex $box 2]}]] x0 x1
+    lassign [hull {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]] y0 y1
+    if {$group eq "top"} {
+        set y1 [expr {max($y1, [lindex $rails end 0] + 41 + 40)}]
+    }
+    rect nwell [expr {min($x0, -$half - 76)}] $y0 [expr {max($x1, $half + 76)}] $y1
+}
 set right_edge [expr {$half + $lane_margin + ([tcl::mathfunc::max [llength $left_lanes] [llength $right_lanes]] - 1) * $pitch + 40}]
 foreach entry $rails {
     lassign $entry y net

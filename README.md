@@ -89,7 +89,7 @@ The tests, which build everything from source, run the measurement code's own te
 
     .ci/run
 
-`.ci/setup` installs the Debian and Python packages that the project uses and checks that the tools of the image are on the path. `.ci/run` calls it and then runs `make check`, which runs the macro's configuration with one worker a core (at least 8) and the drawn blocks' configurations beside it with two workers each.
+`.ci/setup` installs the Debian and Python packages that the project uses and checks that the tools of the image are on the path. `.ci/run` calls it and then runs `make check`, which runs the drawn blocks' configurations side by side and then the macro's, with at most eight simulations at once.
 
 ## Contents
 

@@ -90,6 +90,10 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Hysteresis from the opening of the drive window.** At ss the thresholds found from below and from above differed by up to 15 mV, and the offsets fell into two groups. The waveforms of comparator 7 in one mismatch sample at ss (thresholds bench, probes held two clocks) showed why. As the drive window opened, four slow-inverter stages after the falling edge, the node that had lost the last decision jumped by about 0.15 V and the winner's by half as much, so each decision started about 70 mV towards the opposite of the one before. INV2 and INV4 build only tens of millivolts between DP and DN from a few millivolts at the input in the window at ss, so a repeated decision needed several millivolts more input than a changed one. Moving the pair's switches next to DP and DN, or joining the two halves' switched nodes, left the hysteresis as it was. The clear of DP and DN now lasts one stage longer than the window's delay (a fifth slow inverter), so the kick lands while both nodes are still held at ground, and in a scratch rerun of the same sample the two search directions agreed within 2.5 mV for every comparator, against up to 14 mV before. In other samples the kick only moved to the end of the clear. In sample 18 at ss of the CI run of 2026-12-25 on commit 1f636d2 the directions still differ by up to 14.4 mV. There DP and DN leave the clear 5 to 7 mV apart and 80 to 140 mV apart 2 ns later, always towards the last decision's loser. The pair's nfet sources float while CLK is low and are coupled below ground by the falling clock, to -0.35 V on the winner's side and -0.26 V on the loser's, so the winner's cross-coupled nfet starts to pull its node down first as DP and DN rise. Clearing both sources to ground during the clear (two small nfets, a scratch rerun of that sample) did not remove it either (up to 11.8 mV, comparator 2), so more than one floating node carries the last decision, and the offset row stays open.
 
+**Decisions that alternated near the threshold.** On a ramp of 0.25 mV a clock across its tap, the drawn comparator alone returned decisions that flipped every clock over about 4 mV at tt and 6 mV at ss (15 and 17 decisions back), and the whole converter on the drawn comparators and ladder read 7, 8, 7, 8 over about 4 mV at tt (8 codes back). The schematic alternated over 0.5 to 1 mV. Each decision started tilted against the one before, because nodes that float while CLK is low kept the last decision: the pair's switched nodes, which the clear of DP and DN left at levels set by the side that had won; the inner nodes of the clocked flag inverters and NAND gates, whose channel charge on DP and DN followed the last result; and, in the drawing, nodes beside DP and DN that the clear of the winner's node kicked (DP to VPA 0.9 fF, which moved VPA by about 13 mV at ss in a scratch run, just as the arms began to amplify). Clearing or equalising the pair's switched nodes during EQ alone made it worse, up to 28 decisions back at ss on the schematic, because the floating nodes then formed a weak latch as the clear ended, and so did switched nodes shared by both halves (21 back). With the flag and window nodes below but the pair's switches still at the rails, the schematic showed 13 mV of hysteresis at ss. The pair's switches now sit next to DP and DN, so the input pfets hold their drains at VDD while CLK is low, and two small nfets hold the nfet drains at VSS. DP and DN drive only two static buffers, whose outputs rest at VDD, and the XOR is built on the buffered signals. INV2 and INV4 drive their own window nodes DPW and DNW, held at VSS while the window is closed and joined to DP and DN only within the window, so the long routes to the arms never swing with a decision and the pair regenerates on its own short nodes. Holding the inner nodes of INV2 and INV4 at the rails while the window was closed was tried as well and taken out again: after a step of 150 mV at ss the first decision then read high 12 mV below the tap, against 4 mV without. One intermediate schematic alternated over 0.9 mV at ss with the simulator's default tolerance and not at all with reltol 1e-4, so a band at ss under a millivolt can be numerical.
+
+**Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV). INV2 and INV4 now have twice the servo's width at its length, which keeps their trip where the servo holds VNA. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. Over six mismatch samples at ss the trips spread by 2.9 mV against 2.65 mV for the previous comparator with its 2 fF estimates, and the largest DNL is 0.63 LSB against 0.59 LSB. The servo's phase margin is 64.3, 74.4 and 70.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
+
 ## Comparator layout
 
 **Extracted comparator decided DP every cycle.** In the first drawing the DP lane ran beside CLKL, which gave DP 5.3 fF to CLKL against 0.8 fF for DN, and the clock edge kicked the pair towards DP. The columns are now mirrored about an axis, and in every channel DP and DN, VPA and VNA, and VP and VN sit together between VSS shield tracks.
@@ -101,6 +105,8 @@ Each entry is a design failure met while building the macro, with its cause and 
 **Unused gate pads.** The kit's transistor cells drew metal1 gate pads that failed the metal1 minimum area 186 times, because the gates are wired in local interconnect. The cells are drawn without them. Metal4 over the MIM contacts had to overlap them by one more grid step, as the kit's own capacitor cell does.
 
 **Extracted array too slow for CI.** With the extracted comparator in the macro's benches, a thresholds run took 238 s at tt against about 150 s on the schematic, and a ramp run 1489 s at ff (runs of 2026-12-24 on a loaded machine), because the extraction adds about 800 wiring capacitors to each of the fifteen comparators. CI would then need well over two hours, so the macro's benches still simulate the schematic with its estimated wire loads, and the drawn comparator is judged alone by its own configuration (signoff/pending, layout_sw_comparator).
+
+**Offset from couplings that only one side had.** Once the decisions no longer depended on each other, the drawn comparator's trip lay 3 to 4 mV below its tap at ss against 0.3 to 0.8 mV for the schematic, and the core then read a wrong code at ss after steps of seven codes and more up the window. Scratch runs that left out groups of extracted capacitors found the causes: the output-stage nets beside the route of DNW (2 mV at ss), and 1 fF between the inner nodes of INV4 and the servo, which INV2, beside the servo's gate-only replica, did not have (1.5 mV). The clock, timing and output logic now stand in a strip of their own above the pair, so that DPW, DNW, DP and DN pass only their mirror images, and the servo's input devices are turned so that INV4's inner nodes face rails, as INV2's do. With the wider INV2, INV4 and reset devices the trip lies 0.8 to 1.8 mV below the tap at ss, between 0.36 mV above and 0.13 mV below at tt and 0.6 to 0.85 mV above at ff, and Q crosses mid-rail 4.8 to 4.9 ns after the edge at ss, as before the change (comparator_ramp and comparator_decision, runs of 2026-12-26). The arms carry about 55 fF of wiring in the drawing against the 3 fF that the schematic estimates, so the schematic's arms are faster than the drawn ones.
 
 ## Core layout
 
