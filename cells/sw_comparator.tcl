@@ -23,8 +23,8 @@ set sizes {
     servo_n_width 0.42
     servo_p_width 1.0
     servo_length 4.3
-    drive_n_width 0.84
-    drive_p_width 2.0
+    drive_n_width 1.26
+    drive_p_width 3.0
     load_n_width 0.42
     load_p_width 1.0
     load_length 4
@@ -108,7 +108,7 @@ plvt MLDNP $load_p_width $load_length VNA VNA VDD "equal to mldpp"
 nmos MLDNN $load_n_width $load_length VNA VNA VSS "equal to mldpn"
 
 group "arm outputs onto the pair while clk is low"
-tristate MINV2 VPA DPW WIN WINB $drive_n_width $drive_p_width $servo_length "twice the servo's width at its length, so it trips where the servo holds vna"
+tristate MINV2 VPA DPW WIN WINB $drive_n_width $drive_p_width $servo_length "three times the servo's width at its length, so it trips where the servo holds vna"
 tristate MINV4 VNA DNW WIN WINB $drive_n_width $drive_p_width $servo_length "equal to minv2"
 
 group "servo on the reference arm"

@@ -206,7 +206,7 @@ The first cell's servo limit-cycled, so the comparator was redesigned around a s
    * - R12
      - At ss after a step from code 4 to 11, INV1 of comparator 11 must slew back from VDD at its trip current before it can settle, which takes over two clocks.
      - blocks latency at ss
-     - Each arm is reset to its own trip level while CLK is high by a clocked tri-state inverter in unity feedback, W 0.75 by L 2.4 um, strong enough to clear a rail in half a clock at ss.
+     - Each arm is reset to its own trip level while CLK is high by a clocked tri-state inverter in unity feedback, W 1.12 (nfet) and 2.7 um (lvt pfet) by L 2.4 um, strong enough to clear a rail in half a clock at ss.
      - latency at every corner; the crossing runs at ss and -40 C
    * - R13
      - The servo's phase margin left out INV3's output pole. The built cell showed a worse case: with CLK held low INV3's DC gain near 430 made the loop a double integrator, and VX rang from rail to rail.
@@ -221,7 +221,7 @@ The first cell's servo limit-cycled, so the comparator was redesigned around a s
    * - R15
      - INV2, INV4 and the reset inverters of minimum size put 1.4 mV of their trip mismatch on the input at ff, where the arm gain is lowest.
      - degrades offset_sigma and dnl
-     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt. INV2 and INV4 share the servo's geometry (W 0.42 by L 4.3 um), so that they trip where the servo holds VNA, and the regenerative pair's devices are 0.5 to 1.2 um2, because minimum devices differ in threshold by up to 0.2 V at ss.
+     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt. INV2 and INV4 have three times the servo's width at its length (W 1.26 by L 4.3 um nfet), so that they trip where the servo holds VNA, and the regenerative pair's devices are 0.5 to 1.2 um2, because minimum devices differ in threshold by up to 0.2 V at ss.
      - offset_sigma and dnl at every corner over 20 samples
    * - R16
      - The compensated divider balanced at tt leaves several millivolts at VP after a full-window step at ss and ff, because MIM and gate capacitance move differently over the corners.

@@ -26,8 +26,8 @@ set reset_length 2.4
 set servo_n_width 0.42
 set servo_p_width 1.0
 set servo_length 4.3
-set drive_n_width 0.84
-set drive_p_width 2.0
+set drive_n_width 1.26
+set drive_p_width 3.0
 set load_n_width 0.42
 set load_p_width 1.0
 set load_length 4

@@ -93,38 +93,32 @@ so a transition between 2.5 and 3 mV off fails too.
 The bench prints transition_error_mv, the largest absolute difference over the 15 transitions, and
 cpu_s, the CPU time of its simulations.
 
-Comparators at ss trip lower after a low decision than after a high one (Design notes, Static
-comparator, "Hysteresis from the opening of the drive window"), so the converter's codes toggle
-between neighbours for a few millivolts above each transition. The first crossing of a rising input is
-taken on both sides, after a run of low decisions, because that is what the model's single
+The first crossing of a rising input is taken on both sides, because that is what the model's single
 threshold stands for on a rising ramp.
 
 ## Results
 
 | corner | transition_error_mv | largest difference | CPU s (thresholds, core, ramp) | cpu_s |
 |---|---|---|---|---|
-| tt | 0.625 | every transition within one step | 107, 55, 313 | 479 |
-| ss | 1.875 | transitions 9, 11, 13 and 15, converter above the model | 103, 62, 297 | 465 |
-| ff | 1.875 | transition 14, converter below the model | 92, 39, 249 | 382 |
+| tt | 0.625 | every transition within one step | 141, 134, 450 | 730 |
+| ss | 0.625 | every transition within one step | 150, 117, 420 | 691 |
+| ff | 0.625 | every transition within one step | 125, 110, 442 | 681 |
 
 Each line is one run of `signoff sim signoff/speedwindow.toml model_check --corner CORNER` on
-2026-12-25 on the schematic comparators and the drawn ladder, from the tree that was committed
-with the model. The runs shared the machine with about eight other simulations, which inflates
-CPU time. In a copy of the tree with comparator 5's VIN and tap pins swapped in the array netlist,
-the same command printed 21.5 mV at ss.
+2026-12-26 on the schematic comparators (INV2 and INV4 at three times the servo's width) and the
+drawn ladder, from which the parameter files in model/parameters were copied. The runs shared the
+machine with about eight other simulations, which inflates CPU time. In a copy of the tree of
+2026-12-25 with comparator 5's VIN and tap pins swapped in the array netlist, the same command
+printed 21.5 mV at ss.
 
 The input current at VREF is 3.9 uA at tt, 70 uA at ss and -95 uA at ff, into the pin, and through
 the 20 ohm source it moves every transition by 0.08, 1.4 and -1.9 mV. A model built from the
 comparators on their own inputs alone would miss the shifts at ss and ff.
 
-At tt every transition agrees within one ramp step, and at ff all but transition 14. At ss most
-of the converter's transitions lie above the model's, by up to 1.9 mV. The comparators on their
-own inputs trip 2 to 3 mV below their taps at ss, and the same comparators in the converter about
-1 mV less far below. Neither a capacitor of 8 pF on each comparator's own input, nor a single
-comparator stepping while the others rest 50 mV below their taps, nor steps of 1 mV instead of
-0.5 mV moved the own-input trips towards the converter's, so the cause is not isolated. These
-comparisons were scratch runs that are not kept in the project. Parking each own input 20 mV
-below its tap rather than 6 mV did move them, by 0.3 to 0.8 mV, and is kept.
+At every corner each of the converter's transitions lies within one ramp step (1.25 mV) of the
+model's, half a step above or below. The comparators on their own inputs are parked 20 mV below
+their taps before each search, which moved their trips by 0.3 to 0.8 mV against a park of 6 mV
+on the previous comparator, whose trips at ss depended on its last decision.
 
 ## Other benches
 
@@ -144,6 +138,6 @@ tests of the measurement code, which `make tests` runs.
 
 The model has no noise, no settling of its input and no dependence on supply or temperature
 other than through the parameter file of a corner. Its thresholds do not depend on the decision
-before, so it does not toggle near a transition as the comparators do at ss. The input current,
+before, and neither do the comparators'. The input current,
 the tap shift with VIN and the trim steps are taken with the clock stopped. With the clock running
 the core at tt draws about 1.4 uA more from VIN, which moves the centre by less than 0.05 mV.
