@@ -46,24 +46,21 @@ class NgspiceConverter(NgspiceSession):
     again 19 ns after it where Q was still between the rails. DOUT would carry the same decision
     one clock later through the encoder register.
 
-    A wait after a trim change is simulated only when the next probe needs it. A wait for the
-    code that the operating point already holds is skipped, and so is a wait that a change of
-    supply and temperature overtakes, since each of those starts from a new operating point.
+    A new trim code is settled only when the next probe needs it, and then by an operating point
+    of its own at the present supply and temperature, whose 3 us of transient bring T(8) and the
+    servos to rest at less cost than clocks with the clock stopped. A settle for the code that the
+    operating point already holds is skipped, and so is one that a change of supply and
+    temperature overtakes, since each of those starts from a new operating point.
     """
 
     exempt = "no such vector"
     apply_delay = 12e-9
     read_delay = 11e-9
     late_read_delay = 19e-9
-    # operating point by transient from the reference's node sets, as in the benches
-    operating_point = "optran 0 0 0 10n 3u 0"
-    # waits after a trim change run with the clock stopped, in chunks, until T(8) and the
-    # servo of comparator 8 have settled
-    settle_first_cycles = 25
-    settle_chunk_cycles = 13
-    settle_chunks = 8
-    settle_tap = 0.5e-3
-    settle_servo = 1.0e-3
+    # operating point by transient from the reference's node sets, as in the benches, in steps of
+    # 100 ns, which cost about a fifth less than the benches' 10 ns, and in steps of 10 ns where
+    # those fail
+    operating_points = ("optran 0 0 0 100n 3u 0", "optran 0 0 0 10n 3u 0")
 
     def __init__(self, folder, header, netlist, vdd, temp, vin, period=40e-9, log_name="session.log"):
         self.folder = folder
@@ -74,12 +71,15 @@ class NgspiceConverter(NgspiceSession):
         self.trim_code = 16
         self.vin = vin
         self.cycles = 0
-        self.waited = 0.0
+        self.operating_point_retries = 0
         deck = os.path.join(folder, "session.sp")
         with open(header) as handle:
-            # temperature is set by option before each run, so the header's .temp goes
+            # temperature is set by option before each run, so the header's .temp goes, and the
+            # supply is the session's, not the corner's, so the header's vdd goes too
             header_lines = [line.rstrip("\n") for line in handle
-                            if not line.lower().startswith(".temp")]
+                            if not line.lower().startswith(".temp")
+                            and not re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE)]
+        header_lines.append(f".param vdd={vdd}")
         levels = "\n".join(f".include {os.path.join(ROOT, 'netlist', name)}" for name in LEVELS)
         with open(deck, "w") as handle:
             handle.write(DECK.format(header="\n".join(header_lines), netlist=netlist, levels=levels,
@@ -87,8 +87,8 @@ class NgspiceConverter(NgspiceSession):
         super().__init__(folder, deck, log_name)
         # the encoder's d_cosim instance would cut trtol to 1 and double the time points of the
         # analog array, so the analog default is kept, as in the decks without the encoder
-        self.command("set num_threads=1", "set xtrtol=7", self.operating_point,
-                     "save v(xdut.q8) v(xdut.xcore.t8) v(xdut.xcore.xarray.x8)")
+        self.command("set num_threads=1", "set xtrtol=7", self.operating_points[0],
+                     "save v(xdut.q8)")
         self.start()
 
     def edge(self, index):
@@ -100,13 +100,24 @@ class NgspiceConverter(NgspiceSession):
         VIN rests at its last level through the operating point, because a step from outside the
         window moves every VX, which the servos take microseconds to bring back.
         """
-        self.edge_index = 0
         self.owed = None
         self.settled_code = self.trim_code
-        self.running = False
-        self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
-        self.run_to(self.edge(2) + self.apply_delay)
-        self.advance(2)
+        for attempt, operating_point in enumerate(self.operating_points):
+            if attempt:
+                self.command("destroy all", "reset", operating_point)
+                self.set_trim(self.trim_code)
+            self.edge_index = 0
+            self.running = False
+            self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
+            # the first probe follows the second edge after the operating point
+            try:
+                self.run_to(self.edge(2) + self.apply_delay)
+            except SimulationError:
+                if attempt == len(self.operating_points) - 1:
+                    raise
+                self.operating_point_retries += 1
+            else:
+                break
 
     def run_to(self, when):
         lines = ["delete all", f"stop when time > {when:.9e}"]
@@ -133,15 +144,6 @@ class NgspiceConverter(NgspiceSession):
         self.cycles += cycles
         self.run_to(self.edge(self.edge_index + cycles) + self.apply_delay)
 
-    def clock(self, running):
-        high = self.vdd if running else 0.0
-        width = 0.5 * self.period - 0.2e-9
-        self.command(f"alter @vclock[pulse] = [ 0 {high} {self.t0 - 0.1e-9:.4e} 0.2n 0.2n "
-                     f"{width:.4e} {self.period:.4e} ]")
-
-    def levels(self):
-        return self.last_values("v(xdut.xcore.t8)", "v(xdut.xcore.xarray.x8)")
-
     def set_trim(self, code):
         self.trim_code = code
         lines = [f"alter vtrim{bit} dc = {self.vdd if code >> bit & 1 else 0.0}" for bit in range(5)]
@@ -154,34 +156,8 @@ class NgspiceConverter(NgspiceSession):
         cycles, self.owed = self.owed, None
         if cycles is None:
             return
-        if self.trim_code == self.settled_code:
-            self.advance(cycles)
-            return
-        self.wait(cycles)
-        self.settled_code = self.trim_code
-
-    def wait(self, cycles):
-        """Wait with the clock stopped in its low phase until T(8) and VX of comparator 8 rest."""
-        self.run_to(self.edge(self.edge_index) + 0.75 * self.period)
-        self.clock(False)
-        when = self.edge(self.edge_index) + 0.75 * self.period
-        start = when
-        when += self.settle_first_cycles * self.period
-        self.run_to(when)
-        before = self.levels()
-        for _ in range(self.settle_chunks):
-            when += self.settle_chunk_cycles * self.period
-            self.run_to(when)
-            after = self.levels()
-            if (abs(after[0] - before[0]) < self.settle_tap
-                    and abs(after[1] - before[1]) < self.settle_servo):
-                break
-            before = after
-        else:
-            raise SimulationError(f"T(8) and VX still moving {(when - start) * 1e6:.1f} us "
-                                  f"after trim code {self.trim_code}")
-        self.waited += when - start
-        self.clock(True)
+        if self.trim_code != self.settled_code:
+            self.conditions(self.vdd, self.temp)
         self.advance(cycles)
 
     def code_at(self, vin):
@@ -207,6 +183,6 @@ class NgspiceConverter(NgspiceSession):
         self.vdd = vdd
         self.temp = temp
         # trim before the operating point, because the buffer takes microseconds to move the ladder
-        self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_point)
+        self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_points[0])
         self.set_trim(self.trim_code)
         self.start()

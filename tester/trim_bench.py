@@ -52,7 +52,7 @@ def main():
         print(f"untrimmed_error_lsb = {(untrimmed - vref) / LSB:.4f}")
         print(f"centre_error_lsb = {worst / LSB:.4f}")
         print(f"session_cycles = {converter.cycles}")
-        print(f"session_clock_stopped_us = {converter.waited * 1e6:.2f}")
+        print(f"session_operating_point_retries = {converter.operating_point_retries}")
     finally:
         converter.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -126,15 +126,21 @@ def test_empty_range_fails():
         trim.find_transition(LinearConverter(0.0), VREF, VREF - 1e-3)
 
 
-def test_session_waits_only_after_a_code_change():
+def test_session_settles_only_after_a_code_change():
     from ngspice_converter import NgspiceConverter
 
     session = object.__new__(NgspiceConverter)
     session.trim_code = session.settled_code = trim.TRIM_UNTRIMMED
     session.owed = None
+    session.vdd, session.temp = 1.8, 27.0
     calls = []
     session.advance = lambda cycles: calls.append(("advance", cycles))
-    session.wait = lambda cycles: calls.append(("wait", cycles))
+
+    def conditions(vdd, temp):
+        calls.append(("operating point", vdd, temp))
+        session.settled_code = session.trim_code
+
+    session.conditions = conditions
 
     session.settle(2)
     session.pay_settle()
@@ -145,5 +151,5 @@ def test_session_waits_only_after_a_code_change():
     session.pay_settle()
     session.settle(2)
     session.pay_settle()
-    assert calls == [("advance", 2), ("wait", 3), ("advance", 2)]
+    assert calls == [("advance", 2), ("operating point", 1.8, 27.0), ("advance", 3), ("advance", 2)]
     assert session.settled_code == 19
