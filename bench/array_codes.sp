@@ -53,13 +53,14 @@ save v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) 
 * comparators, and starts two clocks before the first level. The levels then come in a fixed order
 * with full-window steps among them. Each is applied 6 ns after an edge, and its code is read 30 ns
 * after the edge that decides, when the next level is already in, because Q settles up to 5 ns
-* after its edge at ss.
+* after its edge at ss. The clock's edges are breakpoints, so the 5 ns step limit bounds only the
+* quiet parts of each cycle and the 2 us of settling.
 compose order values 0 15 7 8 3 12 1 14 5 10 2 13 6 9 4 11
 let half = vdd/2
 let edge = floor((settle - t0)/period + 0.5)
 let when = t0 + edge*period + 6n
 stop when time > $&when
-tran 0.05n $&stop_time 0 1n
+tran 0.05n $&stop_time 0 5n
 
 let errors = 0
 let j = 0

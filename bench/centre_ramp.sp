@@ -55,8 +55,9 @@ cdout3 dout3 0 20f
 set num_threads=1
 * the encoder's d_cosim instance would cut trtol to 1, so the analog default is kept
 set xtrtol=7
-* operating point by 3 us of transient from the reference's node sets, as in the ramp deck
-optran 0 0 0 10n 3u 0
+* operating point by 3 us of transient from the reference's node sets, as in the ramp deck, in steps
+* of 20 ns: with 10 ns steps the time step collapsed at ss in a body node of the drawn array
+optran 0 0 0 20n 3u 0
 set wr_singlescale
 set wr_vecnames
 save v(vsource) v(dout0) v(dout1) v(dout2) v(dout3) v(xdut.xcore.t8)
