@@ -19,9 +19,9 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 | pin | direction | function |
 |---|---|---|
-| VIN | analog in | feedback node, a load of up to 180 uA (at ff, TRIM 0, VIN at T(1)) and about 15 pF, both estimated from the design and not yet measured |
+| VIN | analog in | feedback node, a load of up to 180 uA (at ff, TRIM 0, VIN at T(1)) and about 15 pF, both estimated from the design and not yet measured. The figures hold for VIN driven through 20 ohm and 2 pF, as in every bench. The DC current flows into the pin at ss and out of it at ff (70 uA and 95 uA at VREF, model/README.md), so a source resistance shifts every transition by its product with that current: through 1 kohm about 70 mV at ss and 95 mV at ff, three to five codes. One clock of latency holds for inputs within the window and 5 mV past its ends. After VIN has been at VDD, the first code can be wrong by two codes: a mid-window input after four clocks at VDD was seen two codes low once, and right one clock later, on the comparator before the present one; no bench covers inputs that far out |
 | VREF | analog in | 0.9 V reference, op-amp gates only |
-| CLK | in | sample clock, the rising edge samples |
+| CLK | in | sample clock, the rising edge samples. The figures hold for a 50 % duty cycle: the comparators reset while CLK is high and decide while it is low. With CLK high for 60 % or 70 % of the period the drawn comparator alone still made no decision back on a ramp of 0.25 mV a clock at tt, ss and ff, but at ss its trip moved about 0.5 and 2 mV lower and its trips on the rising and the falling ramp lay 0.7 and 1.5 mV apart, against 0.7 mV at 50 % (comparator_ramp with the clock changed, signoff sim runs of 2026-12-26) |
 | RST_N | in | active-low reset of the output register |
 | TRIM[4:0] | in | window-centre trim, static, 16 is untrimmed and a higher code moves the window up |
 | DOUT[3:0] | out | code of an earlier sample, changing shortly after a rising edge of CLK |
@@ -29,49 +29,51 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the CI run of 2026-12-25 on commit af33a8d (`.ci/run` on a fresh clone with an empty HOME, `signoff run signoff/speedwindow.toml -j 8`), which ended SIGNOFF OPEN: every row that failed stands in signoff/pending. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only), except the power at ss and ff, which comes from the power bench run alone on 2026-12-24. Rows with samples ran 20 mismatch samples at each corner.
+The comparator changed on 2026-12-26 (doc/design_notes.md, Decisions that alternated near the threshold, and Offset from the real load of the window nodes), so the rows that its benches judge were run again on the present design with `signoff sim`, one bench at a time on a shared machine, on 2026-12-26 ("runs of 2026-12-26" below). The other figures come from the CI run of 2026-12-25 on commit af33a8d (`.ci/run` on a fresh clone with an empty HOME), which simulated the previous comparator, whose decisions depended on the one before; the blocks that those rows judge did not change. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only). Rows with samples ran 20 mismatch samples at each corner.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
-| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp, schematic |
-| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic, not yet on the extracted array | ramp, schematic |
-| latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp, schematic |
-| full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic |
-| sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic |
-| offset_sigma | at most 3 mV | 3.42 mV at ss, 2.21 at tt, 2.46 at ff | missed (pending) | thresholds, schematic, 20 samples |
-| dnl | at most 0.75 LSB | 0.66 LSB at ss, 0.51 at tt, 0.59 at ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
-| missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic, not yet on extracted thresholds | thresholds, schematic, 20 samples |
-| window_error (own row) | at most 0.5 LSB | up to 1.19 LSB at ss, 1.04 at ff, 0.79 at tt | missed (pending) | thresholds, schematic, 20 samples |
-| centre_error_trimmed | at most 0.5 LSB | at most 0.29 LSB (ss) | met | trim, schematic, 20 samples |
+| ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp, schematic, runs of 2026-12-26 |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic; on the drawn comparators and ladder the centre ramp below holds | ramp, schematic, runs of 2026-12-26 |
+| latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp, schematic, runs of 2026-12-26 |
+| full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic, runs of 2026-12-26 |
+| sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic, runs of 2026-12-26 |
+| offset_sigma | at most 3 mV | 2.09 mV at tt, 2.69 at ss, 2.26 at ff | met on the schematic; on the extracted comparators at ss the offset sigma is larger and misses (4.0 mV over four samples, pending layout_sw_comparator) | thresholds, schematic, runs of 2026-12-26 |
+| dnl | at most 0.75 LSB | 0.77 LSB at tt, 0.90 at ss, 0.54 at ff | missed (pending) on the schematic; missed at ss on the extracted comparators and ladder (pending layout_sw_comparator) | thresholds, schematic, runs of 2026-12-26 |
+| missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic; on the extracted comparators and ladder at ss none in four samples, fewer than the row asks (pending layout_sw_comparator) | thresholds, schematic, runs of 2026-12-26 |
+| window_error (own row) | at most 0.5 LSB | 0.96 LSB at tt, 1.47 at ss, 0.99 at ff | missed (pending) | thresholds, schematic, runs of 2026-12-26 |
+| centre_error_trimmed | at most 0.5 LSB | samples 1 and 2: 0.10 and 0.04 LSB at tt, 0.10 and 0.06 at ss, 0.15 and 0.06 at ff, runs of 2026-12-26; at most 0.29 LSB (ss) over 60 runs in the CI run of af33a8d, whose trims at ss and ff ran at the corner's supply instead of 1.8 V | met in those runs | trim, schematic |
 | buffer_phase_margin | at least 55 deg | 78.3 at tt, 85.6 at ss, 76.1 at ff | met | buffer_loop, schematic |
 | buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop, schematic |
 | bias_phase_margin | at least 55 deg | 78.5 at tt, 83.4 at ss, 72.0 at ff | met | bias_loop, schematic |
-| servo_phase_margin | at least 55 deg | 66.1 at tt, 74.8 at ss, 72.0 at ff | met | servo_loop, schematic |
+| servo_phase_margin | at least 55 deg | 63.6 at tt, 73.8 at ss, 69.6 at ff | met | servo_loop, schematic, runs of 2026-12-26 |
 | startup | at most 10 us | 3.5 at tt, 5.0 at ss, 2.8 at ff | met | startup, schematic |
-| tap_ripple (own row) | at most 0.5 mV | 1.01 at tt, 0.75 at ss, 1.08 at ff | missed (pending) | ramp, schematic |
-| power | at most 2 mW | 2.53 at tt, 1.37 at ss, 4.77 at ff | missed (pending) | power, schematic |
-| trim_step_min, trim_step_max | 4.5 to 6 mV | 4.74 and 5.33 mV at tt | met | trim_sweep, schematic |
-| trim_reach_down, trim_reach_up | at least 70 mV | 79.9 and 76.8 mV at tt | met | trim_sweep, schematic |
+| tap_ripple (own row) | at most 0.5 mV | 1.05 at tt, 0.93 at ss, 1.03 at ff | missed (pending) | ramp, schematic, runs of 2026-12-26 |
+| power | at most 2 mW | 2.65 at tt in the CI run of 2026-12-26 on commit 3ed7051 (INV2 and INV4 at twice the servo's width); 1.37 at ss and 4.77 at ff, power bench alone on 2026-12-24, previous comparator. With the extracted array the power at tt is higher, so the row misses by more than this figure (3.30 against 2.57 mW, runs of 2026-12-26 on commit 3ed7051) | missed (pending) | power, schematic |
+| trim_step_min, trim_step_max | 4.5 to 6 mV | 4.76 and 5.36 mV at tt | met | trim_sweep, schematic, runs of 2026-12-26 |
+| trim_reach_down, trim_reach_up | at least 70 mV | 79.9 and 76.8 mV at tt | met | trim_sweep, schematic, runs of 2026-12-26 |
 | logic_bench | 0 failed checks | 0 | met | encoder RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | met | encoder RTL in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 2.95 ns, hold 0.15 ns | met | encoder through the stock flow, slow and fast corners with a 5% derate |
-| model_agreement | at most 3 mV | 0.63 mV at tt, 1.88 at ss and ff, in signoff sim runs of 2026-12-25 on the model's commit, which came after that run | not yet in a CI run | model_check, model against schematic |
-| ramp_codes_40msps (stretch) | at most 0 codes | 28 codes at ss | missed | ramp40, schematic |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.66 LSB at ss | missed | thresholds, schematic, 20 samples |
-| comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml |
-| array_code_errors (sw_array alone) | 0 wrong codes | 0 at tt, ss and ff | met | extracted core, signoff/sw_array.toml |
+| model_agreement | at most 3 mV | 0.63 mV at tt, ss and ff | met | model_check, model against schematic, runs of 2026-12-26 |
+| ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss in the CI run of 2026-12-26 on commit 3ed7051; 28 in that of af33a8d | met | ramp40, schematic |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.90 LSB at ss | missed | thresholds, schematic, runs of 2026-12-26 |
+| comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml, runs of 2026-12-26 |
+| comparator_ramp_reversals (sw_comparator alone) | 0 decisions back | 0 at tt, ss and ff | met | extracted comparator on a ramp of 0.25 mV a clock up and down across its tap, signoff/sw_comparator.toml, runs of 2026-12-26 |
+| array_code_errors (sw_array alone) | 0 wrong codes | 0 at tt, ss and ff | met | extracted core, signoff/sw_array.toml, runs of 2026-12-26 |
+| centre_ramp_steps_back (macro on the drawn array) | 0 codes back | 0 at tt, ss and ff | met | whole converter on the extracted comparators and ladder, a ramp of 0.25 mV a clock across the 7-to-8 transition, signoff/speedwindow_drawn.toml, runs of 2026-12-26 |
 
-The 40 MS/s ramp at ss returned 0 bad codes in the CI run on 1f636d2 and 28 in this one, which added the core's estimated wire loads and the looser time step of the decks with the encoder. The cause is not yet found, and the stretch row gates nothing. The planted start-up and logic faults were both caught in this run.
+The planted start-up and logic faults were both caught in the CI run of af33a8d, and the planted wrong-tap fault of the core in the runs of 2026-12-26.
 
-The real-number model (model/README.md) takes its thresholds, taps, trim steps, VIN current and delays from the model_check bench at each corner. Its parameters hold no mismatch, and over 2^16 samples of a slow ramp and of a sine the nominal model's largest DNL is 0.03, 0.11 and 0.11 LSB at tt, ss and ff (doc/histogram.md), against up to 0.66 LSB in the thresholds bench's mismatch samples, and 1,000 of 1,000 virtual parts a corner, trimmed by the production procedure and held across supply and temperature, stay within 0.5 LSB, the worst at 0.36 LSB (doc/yield.md). These figures come from the model, not from a transistor run.
+The real-number model (model/README.md) takes its thresholds, taps, trim steps, VIN current and delays from the model_check bench at each corner. Its parameters hold no mismatch, and over 2^16 samples of a slow ramp and of a sine the nominal model's largest DNL is 0.03, 0.11 and 0.11 LSB at tt, ss and ff (doc/histogram.md), against up to 0.90 LSB in the thresholds bench's mismatch samples, and 1,000 of 1,000 virtual parts a corner, trimmed by the production procedure and held across supply and temperature, stay within 0.5 LSB, the worst at 0.36 LSB (doc/yield.md). These figures come from the model, not from a transistor run.
 
 The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS on 2026-12-24). Its layout is in doc/sw_ladder_layout.png.
 
-The drawn comparator (signoff/sw_comparator.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff. Its layout is in doc/sw_comparator_layout.png.
+The drawn comparator (signoff/sw_comparator.toml) is 106 by 102 um (10,827 um2), clean in DRC in Magic and KLayout, matches its schematic in LVS, makes no wrong decision on inputs a quarter LSB either side of its tap at tt, ss and ff, and on a ramp of 0.25 mV a clock up and down across its tap makes no decision that steps back against the ramp. Its decision does not depend on the one before: the pair's switches sit next to DP and DN, static buffers carry DP and DN to the XOR and the output stage, and INV2 and INV4 drive window nodes of their own that join DP and DN only within the drive window. Its layout is in doc/sw_comparator_layout.png.
 
-The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 916 by 265 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in the CI run of 2026-12-25 on af33a8d, as are the comparator's and the ladder's configurations). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
+The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 915 by 287 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in runs of 2026-12-26, as is the comparator's configuration; the ladder's passed in the CI run of 2026-12-25 on af33a8d). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
 
-The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs about three times its CPU budget. At ss some comparators still find trips up to 16 mV apart from below and from above, which sets the offset miss there, and the taps sit up to 18 mV below their ideal levels there, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
+The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs several times its CPU budget (ci_time). The whole converter on the drawn comparators and ladder is judged on its slow ramp across the centre in signoff/speedwindow_drawn.toml. At ss the taps sit up to 18 mV below their ideal levels, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder, and single comparators sit up to 12.6 mV off their taps, which sets the DNL miss. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
 ## Use
 

@@ -92,7 +92,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Decisions that alternated near the threshold.** On a ramp of 0.25 mV a clock across its tap, the drawn comparator alone returned decisions that flipped every clock over about 4 mV at tt and 6 mV at ss (15 and 17 decisions back), and the whole converter on the drawn comparators and ladder read 7, 8, 7, 8 over about 4 mV at tt (8 codes back). The schematic alternated over 0.5 to 1 mV. Each decision started tilted against the one before, because nodes that float while CLK is low kept the last decision: the pair's switched nodes, which the clear of DP and DN left at levels set by the side that had won; the inner nodes of the clocked flag inverters and NAND gates, whose channel charge on DP and DN followed the last result; and, in the drawing, nodes beside DP and DN that the clear of the winner's node kicked (DP to VPA 0.9 fF, which moved VPA by about 13 mV at ss in a scratch run, just as the arms began to amplify). Clearing or equalising the pair's switched nodes during EQ alone made it worse, up to 28 decisions back at ss on the schematic, because the floating nodes then formed a weak latch as the clear ended, and so did switched nodes shared by both halves (21 back). With the flag and window nodes below but the pair's switches still at the rails, the schematic showed 13 mV of hysteresis at ss. The pair's switches now sit next to DP and DN, so the input pfets hold their drains at VDD while CLK is low, and two small nfets hold the nfet drains at VSS. DP and DN drive only two static buffers, whose outputs rest at VDD, and the XOR is built on the buffered signals. INV2 and INV4 drive their own window nodes DPW and DNW, held at VSS while the window is closed and joined to DP and DN only within the window, so the long routes to the arms never swing with a decision and the pair regenerates on its own short nodes. Holding the inner nodes of INV2 and INV4 at the rails while the window was closed was tried as well and taken out again: after a step of 150 mV at ss the first decision then read high 12 mV below the tap, against 4 mV without. One intermediate schematic alternated over 0.9 mV at ss with the simulator's default tolerance and not at all with reltol 1e-4, so a band at ss under a millivolt can be numerical.
 
-**Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV). INV2 and INV4 now have twice the servo's width at its length, which keeps their trip where the servo holds VNA. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. Over six mismatch samples at ss the trips spread by 2.9 mV against 2.65 mV for the previous comparator with its 2 fF estimates, and the largest DNL is 0.63 LSB against 0.59 LSB. The servo's phase margin is 64.3, 74.4 and 70.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
+**Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV), and neither did INV2 and INV4 at half the length (4.2 mV). With twice the servo's width at its length the spread over six samples came to 2.9 mV, but the CI run of 2026-12-26 on commit 3ed7051, stopped after its thresholds bench, read a DNL of 1.03 LSB and one missing code at ss and 0.81 LSB at tt, from single comparators 8 to 15 mV off their taps. INV2 and INV4 now have three times the servo's width at its length, which keeps their trip where the servo holds VNA. Over six samples at ss the spread was then 2.5 mV with a largest DNL of 0.57 LSB, but over 20 samples at each corner (thresholds, signoff sim runs of 2026-12-26) comparator 8's offset sigma is 2.09, 2.69 and 2.26 mV at tt, ss and ff, every row of offset met, while the largest DNL is 0.77 LSB at tt (sample 17) and 0.90 LSB at ss (sample 16) against 0.75, with no missing code. The trips spread by about 3 mV rms about their taps at ss, yet single comparators sit 8 to 12.6 mV off: comparator 15 in sample 16 at ss, whose offsets at ss also lie within 0.35 mV of +0.9 mV in 7 of the 20 samples, which mismatch alone would hardly give, and comparator 2 in sample 17 at tt. The cause is not found, and the dnl row stands in signoff/pending. The CI run of 2026-12-25 on af33a8d read 0.66 LSB at ss and 0.51 LSB at tt on the previous comparator, but a changed list of devices draws other samples, so the runs do not compare sample by sample. A regular pfet in the pair, with half the lvt device's threshold mismatch, gave 2.7 mV but took Q past 5 ns at ss. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. The servo's phase margin is 63.6, 73.8 and 69.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
 
 ## Comparator layout
 
@@ -106,7 +106,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Extracted array too slow for CI.** With the extracted comparator in the macro's benches, a thresholds run took 238 s at tt against about 150 s on the schematic, and a ramp run 1489 s at ff (runs of 2026-12-24 on a loaded machine), because the extraction adds about 800 wiring capacitors to each of the fifteen comparators. CI would then need well over two hours, so the macro's benches still simulate the schematic with its estimated wire loads, and the drawn comparator is judged alone by its own configuration (signoff/pending, layout_sw_comparator).
 
-**Offset from couplings that only one side had.** Once the decisions no longer depended on each other, the drawn comparator's trip lay 3 to 4 mV below its tap at ss against 0.3 to 0.8 mV for the schematic, and the core then read a wrong code at ss after steps of seven codes and more up the window. Scratch runs that left out groups of extracted capacitors found the causes: the output-stage nets beside the route of DNW (2 mV at ss), and 1 fF between the inner nodes of INV4 and the servo, which INV2, beside the servo's gate-only replica, did not have (1.5 mV). The clock, timing and output logic now stand in a strip of their own above the pair, so that DPW, DNW, DP and DN pass only their mirror images, and the servo's input devices are turned so that INV4's inner nodes face rails, as INV2's do. With the wider INV2, INV4 and reset devices the trip lies 0.8 to 1.8 mV below the tap at ss, between 0.36 mV above and 0.13 mV below at tt and 0.6 to 0.85 mV above at ff, and Q crosses mid-rail 4.8 to 4.9 ns after the edge at ss, as before the change (comparator_ramp and comparator_decision, runs of 2026-12-26). The arms carry about 55 fF of wiring in the drawing against the 3 fF that the schematic estimates, so the schematic's arms are faster than the drawn ones.
+**Offset from couplings that only one side had.** Once the decisions no longer depended on each other, the drawn comparator's trip lay 3 to 4 mV below its tap at ss against 0.3 to 0.8 mV for the schematic, and the core then read a wrong code at ss after steps of seven codes and more up the window. Scratch runs that left out groups of extracted capacitors found the causes: the output-stage nets beside the route of DNW (2 mV at ss), and 1 fF between the inner nodes of INV4 and the servo, which INV2, beside the servo's gate-only replica, did not have (1.5 mV). The clock, timing and output logic now stand in a strip of their own above the pair, so that DPW, DNW, DP and DN pass only their mirror images, and the servo's input devices are turned so that INV4's inner nodes face rails, as INV2's do. With the wider INV2, INV4 and reset devices the trip lies 0.55 to 1.3 mV below the tap at ss, 0.13 to 0.36 mV above at tt and 0.37 to 0.86 mV above at ff, Q crosses mid-rail 4.75 to 4.9 ns after the edge at ss, as before the change, and the first decision after a step of 160 mV up or down is right from 8 mV past the tap at ss (comparator_ramp and comparator_decision, runs of 2026-12-26). The arms carry about 55 fF of wiring in the drawing against the 3 fF that the schematic estimates, so the schematic's arms are faster than the drawn ones.
 
 ## Core layout
 
@@ -154,6 +154,14 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Input sources on the trim-string nets.** When the ladder moved from sw_reference into sw_array, the thresholds deck gained the trim-string nets s0 to s32, which were already the names of its fifteen input sources before their 20 ohm resistors. Each comparator's source then drove a trim-string tap, the buffer lost control of the ladder, the taps drifted about 110 mV upward during the run, and every trip sat about one LSB above its search centre. The input sources are now named source1 to source15.
 
+
+**Trim at the corner's supply.** The trim session copied the corner's header, whose `.param vdd` set the supply source, so the trim that the specification puts at 1.8 V ran at 1.62 V at ss and 1.98 V at ff, while the session judged Q against 1.8 V. At ss a high Q of 1.6199 V then lay below 90% of 1.8 V and read as between the rails, and the session stopped on an unknown code: 11 of the 60 trim runs in the CI run of 2026-12-26 on 3ed7051 gave no figure. The session now writes its own supply into its deck, and the hold settings move it as before. The centre-error figures of the CI run of af33a8d were trimmed at the corner's supply at ss and ff.
+
+**Trim waits that cost more than an operating point.** The CI run of 2026-12-26 on 3ed7051 did not finish within two hours: its macro configuration alone took 6,106 s of wall time for its benches, and the trim bench, at about 450 CPU s a run over 60 runs, was the largest part. A profile of one trim session at ss showed about 40 CPU s for each transient operating point with the clocks that follow it, about 5 s for each probe, and 85 s for a wait of 38 clocks with the clock stopped after a trim change, because the stopped pulse source still set its breakpoints every half period. A new trim code is now settled by an operating point of its own at the present supply and temperature; each operating point takes steps of 100 ns instead of 10 ns, which cost about a fifth less, and falls back to 10 ns where they fail; and the first probe follows the second edge after an operating point instead of the fourth. At ss samples 1 and 2 a session then took 348 and 346 CPU s against 488 and 506 s, sample 1 trimmed to the same transitions and centre error (0.100 LSB), and in sample 2 the transitions moved by 0.4 and 0.1 mV and the centre error from 0.057 to 0.062 LSB (signoff sim runs of 2026-12-26 on a shared machine). The operating point alone in place of the wait changed no figure of either sample. Stopping the clock by stretching its period to a second instead was tried and taken back: after the restart the pulse source set no breakpoints at all, and the next transition moved by 2.3 mV. A trim sweep with a 5 ns step limit instead of 1 ns saved a tenth of its time and moved the trim steps by up to 0.08 mV, and its T(8) still lies up to 0.45 mV from the level of its sixth clock after four of the six clocks of a code, so neither change was kept.
+
+**Operating point of the centre ramp at ss.** On the drawn comparators and ladder with INV2 and INV4 at three times the servo's width, the centre ramp's transient operating point in steps of 10 ns stopped at ss with the time step too small at a body node of comparator 9. In steps of 5 ns and of 20 ns it converged, and the deck now takes 20 ns; the ramp then read no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
+
+**Array bench on a loose step.** The array_codes bench limited its time step to 1 ns through the 2 us of settling with the clock at rest and through every cycle. With a 5 ns limit, where the clock's edges are still breakpoints, it reads the same codes at tt, ss and ff, in about 130 s of wall time a run on a shared machine (signoff sim runs of 2026-12-26). The core's configuration is the longest of the drawn blocks' part of CI: its checks added up to about 1,250 s in a local CI run of 2026-12-26 on 3ed7051, 575 s of them in this bench and 281 s in its fault.
 ## Model and encoder benches
 
 **Taps still moving after the operating point.** model_check first started its block runs from a 3 us transient operating point, and the taps then drifted by about 2 mV over about 6 us while the bias filter settled. Its runs now start from 10 us of transient operating point with the clock stopped.
