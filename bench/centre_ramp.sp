@@ -10,7 +10,7 @@
 * schedule, in clock edges from the first rising edge at t0; the ramp runs from 5 mV below T(8) to
 * 4 mV above, which holds comparator 8's offset at every corner
 .param period=40n t0=20n
-.param settle_edges=12 below=5m above=4m ramp_step=0.25m
+.param settle_edges=8 below=5m above=4m ramp_step=0.25m
 .param ramp_edges={floor((below + above)/ramp_step + 0.5)}
 .param ramp_start={t0 + settle_edges*period + 1n}
 .param ramp_end={ramp_start + ramp_edges*period}

@@ -49,7 +49,9 @@ set xtrtol=7
 * tt only, because the array's servo loops defeat Newton iteration, gmin and source stepping
 optran 0 0 0 10n 3u 0
 save v(xdut.xcore.t8)
-tran 0.05n $&stop_time 0 1n
+* the edges of the clock and of the trim bits are breakpoints, so the 5 ns step limit bounds only
+* the quiet parts of each cycle; T(8) is read as its average over a cycle
+tran 0.05n $&stop_time 0 5n
 
 * centre averaged over the last cycle of each code
 let centre = vector(32)

@@ -109,9 +109,10 @@ class NgspiceConverter(NgspiceSession):
             self.edge_index = 0
             self.running = False
             self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
-            # the first probe follows the second edge after the operating point
+            # the first probe follows the first edge after the operating point, so the comparators
+            # have reset and decided once before it
             try:
-                self.run_to(self.edge(2) + self.apply_delay)
+                self.run_to(self.edge(1) + self.apply_delay)
             except SimulationError:
                 if attempt == len(self.operating_points) - 1:
                     raise
