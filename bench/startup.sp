@@ -46,21 +46,24 @@ save v(vref) v(xcore.t1) v(xcore.t8) v(xcore.t15)
 + v(xcore.xarray.x11) v(xcore.xarray.x12) v(xcore.xarray.x13) v(xcore.xarray.x14) v(xcore.xarray.x15)
 let worst = 0
 let worst_vx = 0
+let unsettled = 0
 
-* cases: supply ramps of 1 us, 10 us and 1 ms, reference 5 us late, reference dip to zero
+* cases: reference dip to zero, supply ramps of 1 us, 10 us and 1 ms, reference 5 us late; the dip
+* comes first, because a bias that cannot restart fails it, and a case that never settles within its
+* window ends the run, since the worst case then already misses the limit
 let ramps = vector(5)
 let ramps[0] = 1u
-let ramps[1] = 10u
-let ramps[2] = 1m
-let ramps[3] = 1u
+let ramps[1] = 1u
+let ramps[2] = 10u
+let ramps[3] = 1m
 let ramps[4] = 1u
 let delays = 0*vector(5)
-let delays[3] = 5u
+let delays[4] = 5u
 let dips = 0*vector(5)
 let dips = dips + 1
-let dips[4] = 15u
+let dips[0] = 15u
 let clocks = 0*vector(5)
-let clocks[0] = 1
+let clocks[1] = 1
 let case = 0
 while case lt 5
   let ramp = ramps[case]
@@ -86,11 +89,12 @@ while case lt 5
   if delay gt 0
     let finish = delay + 1u
   end
-  if case eq 4
+  if dip lt 1
     let finish = dip + 2u
   end
-  let stop_time = finish + 20u
-  let step = stop_time/250
+  * 12 us after the event, more than the 10 us that the row allows, with the step limit of a 20 us window
+  let stop_time = finish + 12u
+  let step = (finish + 20u)/250
   tran $&step $&stop_time 0 $&step uic
 
   * taps
@@ -130,8 +134,15 @@ while case lt 5
   if vx_settle_us gt worst_vx
     let worst_vx = vx_settle_us
   end
+  if at_end gt 0
+    let unsettled = 1
+  end
   destroy all
   let case = case + 1
+  if unsettled gt 0
+    echo "case $&case of 5 never settled, so the remaining cases are not run"
+    break
+  end
 end
 echo "settle_us = $&worst"
 echo "vx_settle_us = $&worst_vx"
