@@ -157,11 +157,15 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim at the corner's supply.** The trim session copied the corner's header, whose `.param vdd` set the supply source, so the trim that the specification puts at 1.8 V ran at 1.62 V at ss and 1.98 V at ff, while the session judged Q against 1.8 V. At ss a high Q of 1.6199 V then lay below 90% of 1.8 V and read as between the rails, and the session stopped on an unknown code: 11 of the 60 trim runs in the CI run of 2026-12-26 on 3ed7051 gave no figure. The session now writes its own supply into its deck, and the hold settings move it as before. The centre-error figures of the CI run of af33a8d were trimmed at the corner's supply at ss and ff.
 
-**Trim waits that cost more than an operating point.** The CI run of 2026-12-26 on 3ed7051 did not finish within two hours: its macro configuration alone took 6,106 s of wall time for its benches, and the trim bench, at about 450 CPU s a run over 60 runs, was the largest part. A profile of one trim session at ss showed about 40 CPU s for each transient operating point with the clocks that follow it, about 5 s for each probe, and 85 s for a wait of 38 clocks with the clock stopped after a trim change, because the stopped pulse source still set its breakpoints every half period. A new trim code is now settled by an operating point of its own at the present supply and temperature; each operating point takes steps of 100 ns instead of 10 ns, which cost about a fifth less, and falls back to 10 ns where they fail; and the first probe follows the second edge after an operating point instead of the fourth. At ss samples 1 and 2 a session then took 348 and 346 CPU s against 488 and 506 s, sample 1 trimmed to the same transitions and centre error (0.100 LSB), and in sample 2 the transitions moved by 0.4 and 0.1 mV and the centre error from 0.057 to 0.062 LSB (signoff sim runs of 2026-12-26 on a shared machine). The operating point alone in place of the wait changed no figure of either sample. Stopping the clock by stretching its period to a second instead was tried and taken back: after the restart the pulse source set no breakpoints at all, and the next transition moved by 2.3 mV. A trim sweep with a 5 ns step limit instead of 1 ns saved a tenth of its time and moved the trim steps by up to 0.08 mV, and its T(8) still lies up to 0.45 mV from the level of its sixth clock after four of the six clocks of a code, so neither change was kept.
+**Trim waits that cost more than an operating point.** The CI run of 2026-12-26 on 3ed7051 did not finish within two hours: its macro configuration alone took 6,106 s of wall time for its benches, and the trim bench, at about 450 CPU s a run over 60 runs, was the largest part. A profile of one trim session at ss showed about 40 CPU s for each transient operating point with the clocks that follow it, about 5 s for each probe, and 85 s for a wait of 38 clocks with the clock stopped after a trim change, because the stopped pulse source still set its breakpoints every half period. A new trim code is now settled by an operating point of its own at the present supply and temperature; each operating point takes steps of 100 ns instead of 10 ns, which cost about a fifth less, and falls back to 10 ns where they fail; and the first probe follows the second edge after an operating point instead of the fourth. At ss samples 1 and 2 a session then took 348 and 346 CPU s against 488 and 506 s, sample 1 trimmed to the same transitions and centre error (0.100 LSB), and in sample 2 the transitions moved by 0.4 and 0.1 mV and the centre error from 0.057 to 0.062 LSB (signoff sim runs of 2026-12-26 on a shared machine). The operating point alone in place of the wait changed no figure of either sample. Stopping the clock by stretching its period to a second instead was tried and taken back: after the restart the pulse source set no breakpoints at all, and the next transition moved by 2.3 mV. Shortening the trim sweep's six clocks a code to four was tried on paper from a run's waveform and not kept: after four clocks its T(8) still lies up to 0.45 mV from its level after six.
+
+**CI still past two hours.** On the tree with the changes above the local CI run of 2026-12-26 on c3717a8 (a fresh clone, an empty HOME, up to five other simulations sharing the machine for its last 45 minutes) took 801 s for the drawn blocks' configurations, whose longest was the centre ramp at ss, and 6,682 s for the macro's benches, 47,900 CPU s in all, 26,800 of them in the 60 trim runs (408 to 480 s a run). Its queue, in the order of the specification's rows, ends with the trim sweep (1,307 s, one run started when the last trim run started) and the three model_check runs (about 700 s each, started last), so the last 20 minutes ran on few cores. The trim searches were then given narrower ranges, which cost fewer probes: the holds 4 mV either side of the kept transition instead of 8 (in that run 239 of 240 hold transitions lay within 4 mV, the farthest 4.25 mV away), and the searches at a new code three quarters of a step either side of the predicted transition instead of one and a half (all 67 lay within 1.2 mV of it), each still moving outward where it ended at an edge. With them and with the first probe one edge after an operating point instead of two, a trim session at tt, ss and ff took 30 or 31 clocks against 35, and samples 1 and 2 gave centre errors of 0.106 and 0.037 LSB at tt, 0.100 and 0.062 LSB at ss and 0.150 and 0.113 LSB at ff, against 0.100, 0.037, 0.100, 0.034, 0.150 and 0.060 LSB in the CI run (signoff sim runs of 2026-12-26). But the model's trim-yield run with the same procedure then found no transition in 15, 18 and 203 of 1,000 parts at tt, ss and ff, so the narrower ranges were taken back before the cause was found; the earlier first probe stays. The trim sweep now limits its step to 5 ns, which saved about a tenth of a run and moved the trim steps by up to 0.08 mV, and the centre ramp on the drawn array settles for 8 clocks before it reads T(8) instead of 12, and still reads no code back at ss.
 
 **Operating point of the centre ramp at ss.** On the drawn comparators and ladder with INV2 and INV4 at three times the servo's width, the centre ramp's transient operating point in steps of 10 ns stopped at ss with the time step too small at a body node of comparator 9. In steps of 5 ns and of 20 ns it converged, and the deck now takes 20 ns; the ramp then read no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
 
 **Array bench on a loose step.** The array_codes bench limited its time step to 1 ns through the 2 us of settling with the clock at rest and through every cycle. With a 5 ns limit, where the clock's edges are still breakpoints, it reads the same codes at tt, ss and ff, in about 130 s of wall time a run on a shared machine (signoff sim runs of 2026-12-26). The core's configuration is the longest of the drawn blocks' part of CI: its checks added up to about 1,250 s in a local CI run of 2026-12-26 on 3ed7051, 575 s of them in this bench and 281 s in its fault.
+
+**Planted start-up fault slower than the benches.** In the local CI run of 2026-12-26 on c3717a8 the planted start-up fault (the floor device's gate on VDD) took 764 s, its start-up runs 10 to 13 minutes each against about a minute on the design, because with the bias unable to restart after the reference dip the array's servos, with the clock stopped, moved for the rest of that case and through the cases after it. The start-up deck now runs the dip case first and ends the run at a case whose taps never settle within its window, since the worst case then already misses the limit, and each window closes 12 us after its event instead of 20 us, more than the 10 us that the row allows, with the step limit of the 20 us window. On the design the dip case settles after 3.46, 5.03 and 2.77 us at tt, ss and ff, as in that run; with the fault applied to a copy the dip case at tt reads 12 us and ends the run after about 3.5 minutes (signoff sim runs of 2026-12-26).
 ## Model and encoder benches
 
 **Taps still moving after the operating point.** model_check first started its block runs from a 3 us transient operating point, and the taps then drifted by about 2 mV over about 6 us while the bias filter settled. Its runs now start from 10 us of transient operating point with the clock stopped.

@@ -17,9 +17,9 @@ These figures come from the model and its parameters at each corner, not from a 
 
 | corner | LSB (mV) | ramp DNL (LSB) | ramp INL (LSB) | sine DNL (LSB) | sine INL (LSB) | missing codes |
 |---|---|---|---|---|---|---|
-| tt | 19.419 | 0.034 | 0.079 | 0.034 | 0.078 | 0 |
-| ss | 19.370 | 0.114 | 0.407 | 0.114 | 0.408 | 0 |
-| ff | 19.440 | 0.114 | 0.347 | 0.114 | 0.347 | 0 |
+| tt | 19.439 | 0.037 | 0.094 | 0.038 | 0.094 | 0 |
+| ss | 19.431 | 0.117 | 0.432 | 0.117 | 0.432 | 0 |
+| ff | 19.451 | 0.115 | 0.352 | 0.115 | 0.351 | 0 |
 
 DNL columns give the largest absolute value over codes 1 to 14, INL columns over transitions 1 to 15.
 The missing codes count both records. The specification's DNL limit is 0.75 LSB.
@@ -28,27 +28,27 @@ The missing codes count both records. The specification's DNL limit is 0.75 LSB.
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| 1 | +0.034 | +0.053 | +0.042 |
-| 2 | +0.023 | +0.054 | -0.010 |
-| 3 | +0.014 | +0.057 | -0.034 |
-| 4 | +0.007 | +0.060 | -0.057 |
-| 5 | +0.002 | +0.067 | -0.078 |
-| 6 | -0.002 | +0.078 | -0.097 |
-| 7 | -0.003 | +0.039 | -0.114 |
-| 8 | -0.027 | -0.114 | +0.080 |
-| 9 | -0.025 | -0.098 | +0.066 |
-| 10 | -0.021 | -0.081 | +0.055 |
-| 11 | -0.014 | -0.062 | +0.046 |
-| 12 | -0.006 | -0.041 | +0.038 |
-| 13 | +0.004 | -0.018 | +0.033 |
-| 14 | +0.016 | +0.006 | +0.029 |
+| 1 | +0.031 | +0.049 | +0.016 |
+| 2 | +0.021 | +0.050 | -0.010 |
+| 3 | +0.037 | +0.052 | -0.035 |
+| 4 | +0.005 | +0.056 | -0.058 |
+| 5 | -0.000 | +0.064 | -0.078 |
+| 6 | -0.004 | +0.074 | -0.072 |
+| 7 | -0.005 | +0.087 | -0.115 |
+| 8 | -0.029 | -0.117 | +0.081 |
+| 9 | -0.027 | -0.102 | +0.067 |
+| 10 | -0.023 | -0.084 | +0.056 |
+| 11 | -0.016 | -0.065 | +0.046 |
+| 12 | -0.008 | -0.044 | +0.039 |
+| 13 | +0.002 | -0.022 | +0.033 |
+| 14 | +0.014 | +0.003 | +0.030 |
 
 ![Transfer function and DNL of the model at each corner](histogram.png)
 
 ## Run
 
-Made by `make histogram` on 2026-12-25 from an uncommitted tree. The parameter files in
-model/parameters/ were written by the model_check bench in signoff sim signoff/speedwindow.toml model_check --corner CORNER runs at tt, ss and ff on 2026-12-25 from an uncommitted tree, the commands that make model-parameters runs. Their first lines:
+Made by `make histogram` on 2026-12-26 from commit c3717a8. The parameter files in
+model/parameters/ were written by make model-parameters. Their first lines:
 
 | corner | parameter file header |
 |---|---|

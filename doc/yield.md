@@ -41,25 +41,25 @@ that each part is a whole converter. Random seed 1, 1000 parts a corner.
 
 | corner | samples (thresholds / trim) | offset sigma (mV) | comparator 8 sigma (mV) | untrimmed mean (mV) | untrimmed sigma (mV) | reference sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 20 / 20 | 2.25 | 1.84 | -0.26 | 3.47 | 2.64 |
-| ss | 20 / 20 | 2.75 | 2.65 | -0.27 | 3.96 | 2.84 |
-| ff | 20 / 20 | 2.31 | 2.23 | -1.59 | 3.26 | 2.30 |
+| tt | 20 / 20 | 2.37 | 1.74 | -0.50 | 3.23 | 2.20 |
+| ss | 20 / 20 | 3.04 | 2.31 | -0.74 | 3.34 | 1.39 |
+| ff | 20 / 20 | 2.17 | 1.90 | -0.54 | 3.27 | 2.45 |
 
 Drift from the trim setting, mean (sigma) in mV:
 
 | corner | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt | +0.45 (0.92) | +0.40 (0.80) | -0.98 (0.55) | -1.40 (0.59) |
-| ss | -0.02 (0.47) | +0.05 (0.62) | -0.47 (1.23) | -1.02 (1.39) |
-| ff | +2.30 (0.90) | +1.70 (0.89) | -1.67 (0.52) | -0.57 (0.55) |
+| tt | +0.27 (0.94) | +0.48 (0.41) | -1.13 (0.83) | -1.05 (0.77) |
+| ss | -0.38 (1.17) | +0.25 (0.71) | -0.55 (0.59) | -0.65 (0.90) |
+| ff | +1.12 (0.79) | +0.60 (0.73) | -1.83 (1.54) | -1.45 (0.95) |
 
 ## Yield
 
 | corner | parts | passed | yield (%) | worst error (LSB) | 99th percentile (LSB) | untrimmed sigma of the parts (mV) | worst error at trim (mV) | kept codes | searches that failed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1000 | 100.0 | 0.263 | 0.237 | 3.44 | 2.61 | 14 to 18 | 0 |
-| ss | 1000 | 1000 | 100.0 | 0.344 | 0.287 | 3.91 | 2.61 | 13 to 18 | 0 |
-| ff | 1000 | 1000 | 100.0 | 0.362 | 0.287 | 3.22 | 2.61 | 14 to 18 | 0 |
+| tt | 1000 | 1000 | 100.0 | 0.262 | 0.231 | 3.22 | 2.61 | 14 to 18 | 0 |
+| ss | 1000 | 1000 | 100.0 | 0.288 | 0.231 | 3.27 | 2.61 | 14 to 18 | 0 |
+| ff | 1000 | 1000 | 100.0 | 0.388 | 0.325 | 3.23 | 2.48 | 14 to 18 | 0 |
 
 The worst error is the largest absolute error of the four hold settings of a part, over all parts.
 The untrimmed sigma of the parts is the spread of the 7-to-8 transition at TRIM = 16 that the
@@ -68,7 +68,7 @@ transition counts as failed.
 
 ## Run
 
-Made by `make yield` on 2026-12-25 from an uncommitted tree. The parameter files in
-model/parameters/ were written by the model_check bench in signoff sim signoff/speedwindow.toml model_check --corner CORNER runs at tt, ss and ff on 2026-12-25 from an uncommitted tree, the commands that make model-parameters runs. The measured spreads come from the thresholds and trim
-benches of the CI run of 2026-12-25 on commit 1f636d2 (signoff's run folder of speedwindow.toml, not kept in the project).
+Made by `make yield` on 2026-12-26 from commit 2e2b9d5. The parameter files in
+model/parameters/ were written by make model-parameters. The measured spreads come from the thresholds and trim
+benches of the local CI run of 2026-12-26 on commit c3717a8.
 These figures come from the model, not from a transistor run.
