@@ -159,7 +159,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim waits that cost more than an operating point.** The CI run of 2026-12-26 on 3ed7051 did not finish within two hours: its macro configuration alone took 6,106 s of wall time for its benches, and the trim bench, at about 450 CPU s a run over 60 runs, was the largest part. A profile of one trim session at ss showed about 40 CPU s for each transient operating point with the clocks that follow it, about 5 s for each probe, and 85 s for a wait of 38 clocks with the clock stopped after a trim change, because the stopped pulse source still set its breakpoints every half period. A new trim code is now settled by an operating point of its own at the present supply and temperature; each operating point takes steps of 100 ns instead of 10 ns, which cost about a fifth less, and falls back to 10 ns where they fail; and the first probe follows the second edge after an operating point instead of the fourth. At ss samples 1 and 2 a session then took 348 and 346 CPU s against 488 and 506 s, sample 1 trimmed to the same transitions and centre error (0.100 LSB), and in sample 2 the transitions moved by 0.4 and 0.1 mV and the centre error from 0.057 to 0.062 LSB (signoff sim runs of 2026-12-26 on a shared machine). The operating point alone in place of the wait changed no figure of either sample. Stopping the clock by stretching its period to a second instead was tried and taken back: after the restart the pulse source set no breakpoints at all, and the next transition moved by 2.3 mV. Shortening the trim sweep's six clocks a code to four was tried on paper from a run's waveform and not kept: after four clocks its T(8) still lies up to 0.45 mV from its level after six.
 
-**CI still past two hours.** On the tree with the changes above the local CI run of 2026-12-26 on c3717a8 (a fresh clone, an empty HOME, up to five other simulations sharing the machine for its last 45 minutes) took 801 s for the drawn blocks' configurations, whose longest was the centre ramp at ss, and 6,682 s for the macro's benches, 47,900 CPU s in all, 26,800 of them in the 60 trim runs (408 to 480 s a run). Its queue, in the order of the specification's rows, ends with the trim sweep (1,307 s, one run started when the last trim run started) and the three model_check runs (about 700 s each, started last), so the last 20 minutes ran on few cores. The trim searches were then given narrower ranges, which cost fewer probes: the holds 4 mV either side of the kept transition instead of 8 (in that run 239 of 240 hold transitions lay within 4 mV, the farthest 4.25 mV away), and the searches at a new code three quarters of a step either side of the predicted transition instead of one and a half (all 67 lay within 1.2 mV of it), each still moving outward where it ended at an edge. With them and with the first probe one edge after an operating point instead of two, a trim session at tt, ss and ff took 30 or 31 clocks against 35, and samples 1 and 2 gave centre errors of 0.106 and 0.037 LSB at tt, 0.100 and 0.062 LSB at ss and 0.150 and 0.113 LSB at ff, against 0.100, 0.037, 0.100, 0.034, 0.150 and 0.060 LSB in the CI run (signoff sim runs of 2026-12-26). But the model's trim-yield run with the same procedure then found no transition in 15, 18 and 203 of 1,000 parts at tt, ss and ff, so the narrower ranges were taken back before the cause was found; the earlier first probe stays. The trim sweep now limits its step to 5 ns, which saved about a tenth of a run and moved the trim steps by up to 0.08 mV, and the centre ramp on the drawn array settles for 8 clocks before it reads T(8) instead of 12, and still reads no code back at ss.
+**CI still past two hours.** On the tree with the changes above the local CI run of 2026-12-26 on c3717a8 (a fresh clone, an empty HOME, up to five other simulations sharing the machine for its last 45 minutes) took 801 s for the drawn blocks' configurations, whose longest was the centre ramp at ss, and 6,682 s for the macro's benches, 47,900 CPU s in all, 26,800 of them in the 60 trim runs (408 to 480 s a run). Its queue, in the order of the specification's rows, ends with the trim sweep (1,307 s, one run started when the last trim run started) and the three model_check runs (about 700 s each, started last), so the last 20 minutes ran on few cores. The trim searches were then given narrower ranges, which cost fewer probes: the holds 4 mV either side of the kept transition instead of 8 (in that run 239 of 240 hold transitions lay within 4 mV, the farthest 4.25 mV away), and the searches at a new code three quarters of a step either side of the predicted transition instead of one and a half (all 67 lay within 1.2 mV of it), each still moving outward where it ended at an edge. With them and with the first probe one edge after an operating point instead of two, a trim session at tt, ss and ff took 30 or 31 clocks against 35, and samples 1 and 2 gave centre errors of 0.106 and 0.037 LSB at tt, 0.100 and 0.062 LSB at ss and 0.150 and 0.113 LSB at ff, against 0.100, 0.037, 0.100, 0.034, 0.150 and 0.060 LSB in the CI run (signoff sim runs of 2026-12-26). But the model's trim-yield run with the same procedure then found no transition in 15, 18 and 203 of 1,000 parts at tt, ss and ff, so the narrower ranges were taken back before the cause was found; the earlier first probe stays. The trim sweep now limits its step to 5 ns, which saved about a tenth of a run and moved the trim steps by up to 0.08 mV, and the centre ramp on the drawn array settles for 8 clocks before it reads T(8) instead of 12, and still reads no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
 
 **Operating point of the centre ramp at ss.** On the drawn comparators and ladder with INV2 and INV4 at three times the servo's width, the centre ramp's transient operating point in steps of 10 ns stopped at ss with the time step too small at a body node of comparator 9. In steps of 5 ns and of 20 ns it converged, and the deck now takes 20 ns; the ramp then read no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
 
