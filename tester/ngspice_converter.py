@@ -87,8 +87,7 @@ class NgspiceConverter(NgspiceSession):
         super().__init__(folder, deck, log_name)
         # the encoder's d_cosim instance would cut trtol to 1 and double the time points of the
         # analog array, so the analog default is kept, as in the decks without the encoder
-        self.command("set num_threads=1", "set xtrtol=7", self.operating_points[0],
-                     "save v(xdut.q8)")
+        self.command("set num_threads=1", "set xtrtol=7", "save v(xdut.q8)")
         self.start()
 
     def edge(self, index):
@@ -104,8 +103,9 @@ class NgspiceConverter(NgspiceSession):
         self.settled_code = self.trim_code
         for attempt, operating_point in enumerate(self.operating_points):
             if attempt:
-                self.command("destroy all", "reset", operating_point)
+                self.command("destroy all", "reset")
                 self.set_trim(self.trim_code)
+            self.command(operating_point)
             self.edge_index = 0
             self.running = False
             self.command(f"option temp={self.temp}", f"alter vinput dc = {self.vin:.7f}")
@@ -184,6 +184,6 @@ class NgspiceConverter(NgspiceSession):
         self.vdd = vdd
         self.temp = temp
         # trim before the operating point, because the buffer takes microseconds to move the ladder
-        self.command("destroy all", f"alterparam vdd={vdd}", "reset", self.operating_points[0])
+        self.command("destroy all", f"alterparam vdd={vdd}", "reset")
         self.set_trim(self.trim_code)
         self.start()
