@@ -140,8 +140,8 @@ pair_half MPRN DP DN
 
 # inv2 and inv4 reach the pair only through switches that open as clk rises, so the pair regenerates
 # on its own nodes and the long window nodes never swing with a decision
-nmos MWSP 0.42 0.15 DPW WIN DP "window switch"
-nmos MWSN 0.42 0.15 DNW WIN DN "equal to mwsp"
+nmos MWSP 1 0.5 DPW WIN DP "window switch, 0.5 um2: the kit gives a minimum nfet a threshold sigma near 55 mV, which tilted the decision"
+nmos MWSN 1 0.5 DNW WIN DN "equal to mwsp"
 nmos MWHP 0.42 0.15 DPW WINB VSS "holds the window node at vss while the window is closed"
 nmos MWHN 0.42 0.15 DNW WINB VSS "equal to mwhp"
 

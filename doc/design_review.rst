@@ -221,7 +221,7 @@ The first cell's servo limit-cycled, so the comparator was redesigned around a s
    * - R15
      - INV2, INV4 and the reset inverters of minimum size put 1.4 mV of their trip mismatch on the input at ff, where the arm gain is lowest.
      - degrades offset_sigma and dnl
-     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt. INV2 and INV4 have three times the servo's width at its length (W 1.26 by L 4.3 um nfet), so that they trip where the servo holds VNA, and the regenerative pair's devices are 0.5 to 1.2 um2, because minimum devices differ in threshold by up to 0.2 V at ss.
+     - These devices are at least 1.8 um2 each. Their gate capacitance lowers the arm gain, so INV1 and INV3 were shortened at equal area for a gm of 120 uS at tt. INV2 and INV4 have three times the servo's width at its length (W 1.26 by L 4.3 um nfet), so that they trip where the servo holds VNA, the regenerative pair's devices are 0.5 to 1.2 um2, because minimum devices differ in threshold by up to 0.2 V at ss, and the window switches are W 1 by L 0.5 um, because the kit gives a minimum nfet a threshold sigma near 55 mV.
      - offset_sigma and dnl at every corner over 20 samples
    * - R16
      - The compensated divider balanced at tt leaves several millivolts at VP after a full-window step at ss and ff, because MIM and gate capacitance move differently over the corners.

@@ -152,7 +152,7 @@ strip analog VSS VDD {
 strip logic VDD VSS {
     {{MBPP lvt 0.84 0.35 VDD DP DPB} {MBPN n 0.42 0.15 VSS DP DPB}}
     {{} {MWHP n 0.42 0.15 VSS WINB DPW}}
-    {{} {MWSP n 0.42 0.15 DPW WIN DP}}
+    {{} {MWSP n 1 0.5 DPW WIN DP}}
     {{} {MEQP n 0.84 0.15 DP EQ VSS}}
     {{} {MPRPCL n 0.42 0.15 VSS CLKB MPRP_NB}}
     {{MPRPP lvt $pair_p_width $pair_length VDD DN MPRP_PT} {MPRPN nlvt $pair_n_width $pair_length VSS DN MPRP_NB}}
@@ -162,7 +162,7 @@ strip logic VDD VSS {
     {{MPRNP lvt $pair_p_width $pair_length MPRN_PT DP VDD} {MPRNN nlvt $pair_n_width $pair_length MPRN_NB DP VSS}}
     {{} {MPRNCL n 0.42 0.15 MPRN_NB CLKB VSS}}
     {{} {MEQN n 0.84 0.15 VSS EQ DN}}
-    {{} {MWSN n 0.42 0.15 DN WIN DNW}}
+    {{} {MWSN n 1 0.5 DN WIN DNW}}
     {{} {MWHN n 0.42 0.15 DNW WINB VSS}}
     {{MBNP lvt 0.84 0.35 DNB DN VDD} {MBNN n 0.42 0.15 DNB DN VSS}}
 }

@@ -29,7 +29,7 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run` on a fresh clone with ../shared beside it and an empty HOME), which ended SIGNOFF OPEN for the macro, with every failed row in signoff/pending, and SIGNOFF PASS for the drawn ladder, comparator and core and for the macro on its drawn comparators and ladder. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only). Rows with samples ran 20 mismatch samples at each corner. After that run, for CPU time, the trim session's first probe moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles, which gives the same start-up figures and still catches the planted start-up fault; signoff sim runs of samples 1 and 2 at tt, ss and ff with that first probe, and with narrower searches that were then taken back, gave centre errors of 0.04 to 0.15 LSB, within 0.06 LSB of that run's for the same samples, and the trim sweep with the 5 ns limit read steps of 4.74 and 5.29 mV and reaches of 79.7 and 76.9 mV (doc/design_notes.md, CI still past two hours).
+The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run` on a fresh clone with ../shared beside it and an empty HOME), which ended SIGNOFF OPEN for the macro, with every failed row in signoff/pending, and SIGNOFF PASS for the drawn ladder, comparator and core and for the macro on its drawn comparators and ladder. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only). Rows with samples ran 20 mismatch samples at each corner. After that run, for CPU time, the trim session's first probe moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles, which gives the same start-up figures and still catches the planted start-up fault; signoff sim runs of samples 1 and 2 at tt, ss and ff with that first probe, and with narrower searches that were then taken back, gave centre errors of 0.04 to 0.15 LSB, within 0.06 LSB of that run's for the same samples, and the trim sweep with the 5 ns limit read steps of 4.74 and 5.29 mV and reaches of 79.7 and 76.9 mV (doc/design_notes.md, CI still past two hours). The CI run that landed commit dcb8376, with those changes, passed in 6,869 s. After it the comparator's window switches grew from minimum size to W 1 by L 0.5 um (doc/design_notes.md, Window switches of minimum size): the rows of the thresholds bench (offset_sigma, dnl, missing_codes, window_error, dnl_stretch) come from signoff sim runs of 2026-12-26 on that comparator, 20 samples at each corner, and the other rows from the run of c3717a8, on the comparator with minimum window switches.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
@@ -38,10 +38,10 @@ The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run
 | latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp, schematic |
 | full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic |
 | sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic |
-| offset_sigma | at most 3 mV | 2.09 mV at tt, 2.69 at ss, 2.26 at ff | met on the schematic; on the extracted comparators at ss the offset sigma is larger and misses (4.0 mV over four samples, pending layout_sw_comparator) | thresholds, schematic, 20 samples |
-| dnl | at most 0.75 LSB | 0.77 LSB at tt, 0.90 at ss, 0.54 at ff | missed (pending) on the schematic; missed at ss on the extracted comparators and ladder (pending layout_sw_comparator) | thresholds, schematic, 20 samples |
-| missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic; on the extracted comparators and ladder at ss none in four samples, fewer than the row asks (pending layout_sw_comparator) | thresholds, schematic, 20 samples |
-| window_error (own row) | at most 0.5 LSB | 0.96 LSB at tt, 1.47 at ss, 0.99 at ff | missed (pending) | thresholds, schematic, 20 samples |
+| offset_sigma | at most 3 mV | 1.92 mV at tt, 2.43 at ss, 2.06 at ff | met on the schematic; on the extracted comparators at ss the offset sigma is larger and misses (3.27 mV over four samples, pending layout_sw_comparator) | thresholds, schematic, 20 samples, signoff sim runs of 2026-12-26 |
+| dnl | at most 0.75 LSB | 0.55 LSB at tt, 0.66 at ss, 0.53 at ff | met on the schematic; on the extracted comparators and ladder at ss up to 0.60 LSB in four samples, fewer than the row asks (pending layout_sw_comparator) | thresholds, schematic, 20 samples, signoff sim runs of 2026-12-26 |
+| missing_codes | at most 0 codes | 0 at tt, ss and ff | met on the schematic; on the extracted comparators and ladder at ss none in four samples, fewer than the row asks (pending layout_sw_comparator) | thresholds, schematic, 20 samples, signoff sim runs of 2026-12-26 |
+| window_error (own row) | at most 0.5 LSB | 0.84 LSB at tt, 1.22 at ss, 1.07 at ff | missed (pending) | thresholds, schematic, 20 samples, signoff sim runs of 2026-12-26 |
 | centre_error_trimmed | at most 0.5 LSB | at most 0.19 LSB at tt, 0.16 at ss, 0.28 at ff | met | trim, schematic, 20 samples |
 | buffer_phase_margin | at least 55 deg | 77.2 at tt, 85.0 at ss, 74.2 at ff | met | buffer_loop, schematic |
 | buffer_dc_loop_gain (own row) | at least 60 dB | 69.7 at tt, 69.6 at ss, 58.8 at ff | missed (pending) | buffer_loop, schematic |
@@ -57,7 +57,7 @@ The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run
 | flow_violations, flow_setup_slack, flow_hold_slack | 0 violations, slack at least 0 | 0 violations, setup 2.95 ns, hold 0.15 ns | met | encoder through the stock flow, slow and fast corners with a 5% derate |
 | model_agreement | at most 3 mV | 0.63 mV at tt, ss and ff | met | model_check, model against schematic |
 | ramp_codes_40msps (stretch) | at most 0 codes | 0 codes at ss | met | ramp40, schematic |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.90 LSB at ss | missed | thresholds, schematic, 20 samples |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.66 LSB at ss | missed | thresholds, schematic, 20 samples, signoff sim runs of 2026-12-26 |
 | centre_error_untrimmed (stretch, reported) | none | -0.39 to 0.28 LSB | reported | trim, schematic, 20 samples |
 | comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml |
 | comparator_ramp_reversals (sw_comparator alone) | 0 decisions back | 0 at tt, ss and ff | met | extracted comparator on a ramp of 0.25 mV a clock up and down across its tap, signoff/sw_comparator.toml |
@@ -66,7 +66,7 @@ The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run
 
 The planted wrong-tap fault of the core and the planted start-up and logic faults of the macro were caught in that run.
 
-The real-number model (model/README.md) takes its thresholds, taps, trim steps, VIN current and delays from the model_check bench at each corner. Its parameters hold no mismatch, and over 2^16 samples of a slow ramp and of a sine the nominal model's largest DNL is 0.04, 0.12 and 0.12 LSB at tt, ss and ff (doc/histogram.md, make histogram of 2026-12-26), against up to 0.90 LSB in the thresholds bench's mismatch samples, and 1,000 of 1,000 virtual parts a corner, trimmed by the production procedure and held across supply and temperature, stay within 0.5 LSB, the worst at 0.39 LSB (doc/yield.md, make yield of 2026-12-26 with the spreads of the local CI run of c3717a8). These figures come from the model, not from a transistor run.
+The real-number model (model/README.md) takes its thresholds, taps, trim steps, VIN current and delays from the model_check bench at each corner. Its parameters hold no mismatch, and over 2^16 samples of a slow ramp and of a sine the nominal model's largest DNL is 0.03, 0.12 and 0.11 LSB at tt, ss and ff (doc/histogram.md, make histogram of 2026-12-26), against up to 0.66 LSB in the thresholds bench's mismatch samples, and 1,000 of 1,000 virtual parts a corner, trimmed by the production procedure and held across supply and temperature, stay within 0.5 LSB, the worst at 0.39 LSB (doc/yield.md, make yield of 2026-12-26 with the spreads of the local CI run of c3717a8). These figures come from the model, not from a transistor run.
 
 The drawn ladder (signoff/sw_ladder.toml) is clean in DRC in Magic and KLayout, matches its schematic in LVS, and holds its ladder and trim-string steps within 1% (SIGNOFF PASS in the local CI run of 2026-12-26 on c3717a8). Its layout is in doc/sw_ladder_layout.png.
 
@@ -74,7 +74,7 @@ The drawn comparator (signoff/sw_comparator.toml) is 106 by 102 um (10,827 um2),
 
 The drawn core (signoff/sw_array.toml) places the fifteen drawn comparators in two rows, under and over the drawn ladder, each across from its own tap, with tap wires of equal length and the VIN, CLKD and supply trunks along the outer edges. It is 915 by 287 um, clean in DRC in Magic and KLayout, matches netlist/sw_array.spice in LVS, and returns the right thermometer code on the 16 mid-code levels at tt, ss and ff on its extracted netlist (SIGNOFF PASS in the local CI run of 2026-12-26 on c3717a8, as are the comparator's and the ladder's configurations). A planted fault that moves comparator 9's tap wire onto T11 is caught by that row. Its layout is in doc/sw_array_layout.png.
 
-The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs several times its CPU budget (ci_time). The whole converter on the drawn comparators and ladder is judged on its slow ramp across the centre in signoff/speedwindow_drawn.toml. At ss the taps sit up to 18 mV below their ideal levels, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder, and single comparators sit up to 12.6 mV off their taps, which sets the DNL miss. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
+The macro's benches still simulate the comparators' schematic with the drawn ladder, because the extracted comparators make every run about 1.5 times as long and CI already needs several times its CPU budget (ci_time). The whole converter on the drawn comparators and ladder is judged on its slow ramp across the centre in signoff/speedwindow_drawn.toml. At ss the taps sit up to 18 mV below their ideal levels, from the buffer's untrimmed offset and the comparators' tap currents, which bow the ladder, and single comparators sit up to 9 mV off their taps, which leaves the largest DNL at 0.66 LSB at ss against 0.75. doc/design_notes.md holds the failures met so far, and doc/cpu.md the CPU time of the benches.
 
 ## Use
 

@@ -57,7 +57,7 @@ The figures come from the local CI run of 2026-12-26 on commit c3717a8: `.ci/run
 
 The trim bench took 26,800 CPU s over its 60 runs and the thresholds bench 12,400 s, four fifths of the macro's 47,900 s. The whole converter costs about 5 CPU seconds a clock cycle, mostly the evaluation of about 1,900 transistors at about five Newton iterations a time point. A trim session spends about half of its time in its six or seven transient operating points, one at the trim setting, one for each new trim code and one for each of the four hold settings, and most of the rest in its 30 or so probes of a clock each. The macro's queue follows the order of the specification's rows, so the trim sweep (1,307 s, one run) starts when the last trim run starts and the three model_check runs (about 700 s each) start last; the last 20 minutes of the macro's benches ran on few cores.
 
-The planted faults took another 764 s, almost all of it the start-up bench with the floor device's gate on VDD, whose runs took 10 to 13 minutes each. After that run the first probe after an operating point moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles (doc/design_notes.md, CI still past two hours, and Planted start-up fault slower than the benches). Those changes have not run in a whole CI run. The whole run took 8,279 s of wall time from `.ci/run` to its end.
+The planted faults took another 764 s, almost all of it the start-up bench with the floor device's gate on VDD, whose runs took 10 to 13 minutes each. After that run the first probe after an operating point moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles (doc/design_notes.md, CI still past two hours, and Planted start-up fault slower than the benches). The whole run took 8,279 s of wall time from `.ci/run` to its end. With those changes the CI run that landed commit dcb8376 on 2026-12-26 passed in 6,869 s; its CPU times are not on record here.
 
 ## Budget
 

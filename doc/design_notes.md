@@ -92,7 +92,11 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Decisions that alternated near the threshold.** On a ramp of 0.25 mV a clock across its tap, the drawn comparator alone returned decisions that flipped every clock over about 4 mV at tt and 6 mV at ss (15 and 17 decisions back), and the whole converter on the drawn comparators and ladder read 7, 8, 7, 8 over about 4 mV at tt (8 codes back). The schematic alternated over 0.5 to 1 mV. Each decision started tilted against the one before, because nodes that float while CLK is low kept the last decision: the pair's switched nodes, which the clear of DP and DN left at levels set by the side that had won; the inner nodes of the clocked flag inverters and NAND gates, whose channel charge on DP and DN followed the last result; and, in the drawing, nodes beside DP and DN that the clear of the winner's node kicked (DP to VPA 0.9 fF, which moved VPA by about 13 mV at ss in a scratch run, just as the arms began to amplify). Clearing or equalising the pair's switched nodes during EQ alone made it worse, up to 28 decisions back at ss on the schematic, because the floating nodes then formed a weak latch as the clear ended, and so did switched nodes shared by both halves (21 back). With the flag and window nodes below but the pair's switches still at the rails, the schematic showed 13 mV of hysteresis at ss. The pair's switches now sit next to DP and DN, so the input pfets hold their drains at VDD while CLK is low, and two small nfets hold the nfet drains at VSS. DP and DN drive only two static buffers, whose outputs rest at VDD, and the XOR is built on the buffered signals. INV2 and INV4 drive their own window nodes DPW and DNW, held at VSS while the window is closed and joined to DP and DN only within the window, so the long routes to the arms never swing with a decision and the pair regenerates on its own short nodes. Holding the inner nodes of INV2 and INV4 at the rails while the window was closed was tried as well and taken out again: after a step of 150 mV at ss the first decision then read high 12 mV below the tap, against 4 mV without. One intermediate schematic alternated over 0.9 mV at ss with the simulator's default tolerance and not at all with reltol 1e-4, so a band at ss under a millivolt can be numerical.
 
-**Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV), and neither did INV2 and INV4 at half the length (4.2 mV). With twice the servo's width at its length the spread over six samples came to 2.9 mV, but the CI run of 2026-12-26 on commit 3ed7051, stopped after its thresholds bench, read a DNL of 1.03 LSB and one missing code at ss and 0.81 LSB at tt, from single comparators 8 to 15 mV off their taps. INV2 and INV4 now have three times the servo's width at its length, which keeps their trip where the servo holds VNA. Over six samples at ss the spread was then 2.5 mV with a largest DNL of 0.57 LSB, but over 20 samples at each corner (thresholds, signoff sim runs of 2026-12-26) comparator 8's offset sigma is 2.09, 2.69 and 2.26 mV at tt, ss and ff, every row of offset met, while the largest DNL is 0.77 LSB at tt (sample 17) and 0.90 LSB at ss (sample 16) against 0.75, with no missing code. The trips spread by about 3 mV rms about their taps at ss, yet single comparators sit 8 to 12.6 mV off: comparator 15 in sample 16 at ss, whose offsets at ss also lie within 0.35 mV of +0.9 mV in 7 of the 20 samples, which mismatch alone would hardly give, and comparator 2 in sample 17 at tt. The cause is not found, and the dnl row stands in signoff/pending. The CI run of 2026-12-25 on af33a8d read 0.66 LSB at ss and 0.51 LSB at tt on the previous comparator, but a changed list of devices draws other samples, so the runs do not compare sample by sample. A regular pfet in the pair, with half the lvt device's threshold mismatch, gave 2.7 mV but took Q past 5 ns at ss. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. The servo's phase margin is 63.6, 73.8 and 69.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
+**Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV), and neither did INV2 and INV4 at half the length (4.2 mV). With twice the servo's width at its length the spread over six samples came to 2.9 mV, but the CI run of 2026-12-26 on commit 3ed7051, stopped after its thresholds bench, read a DNL of 1.03 LSB and one missing code at ss and 0.81 LSB at tt, from single comparators 8 to 15 mV off their taps. INV2 and INV4 now have three times the servo's width at its length, which keeps their trip where the servo holds VNA. Over six samples at ss the spread was then 2.5 mV with a largest DNL of 0.57 LSB, but over 20 samples at each corner (thresholds, signoff sim runs of 2026-12-26) comparator 8's offset sigma is 2.09, 2.69 and 2.26 mV at tt, ss and ff, every row of offset met, while the largest DNL is 0.77 LSB at tt (sample 17) and 0.90 LSB at ss (sample 16) against 0.75, with no missing code. The trips spread by about 3 mV rms about their taps at ss, yet single comparators sit 8 to 12.6 mV off: comparator 15 in sample 16 at ss, whose offsets at ss also lie within 0.35 mV of +0.9 mV in 7 of the 20 samples, which mismatch alone would hardly give, and comparator 2 in sample 17 at tt. The cause was found later (see "Window switches of minimum size"). The CI run of 2026-12-25 on af33a8d read 0.66 LSB at ss and 0.51 LSB at tt on the previous comparator, but a changed list of devices draws other samples, so the runs do not compare sample by sample. A regular pfet in the pair, with half the lvt device's threshold mismatch, gave 2.7 mV but took Q past 5 ns at ss. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. The servo's phase margin is 63.6, 73.8 and 69.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
+
+**Window switches of minimum size.** On the comparator alone at ss (comparator_ramp with a span of 25 mV and steps of 0.5 mV a clock, 48 mismatch samples, signoff sim runs of 2026-12-26) the trips spread by 4.9 mV rms with a tail to -19 mV, and the decisions went back against the ramp in 12 of the 48 samples. Gate shifts of 5 mV on single devices of the nominal cell at ss gave the input shift per millivolt: 0.95 for INV1's nfet, 0.75 for its pfet, 0.25 for INV2's pfet, 0.18 for a pair pfet, 0.17 for a pair pfet's switch and 0.025 for a window switch. The kit's threshold mismatch is not Avt / sqrt(WL) alone: a regular nfet's is scaled up with its size, by about 4.2 times at W 0.42 by L 0.15 um, a sigma near 55 mV, and the lvt pfet's Avt is 10.9 mV um against 5.86 for the regular pfet. So the minimum window switches (MWSP and MWSN) and the lvt pair pfets carried most of the spread, the switches far beyond what their sensitivity suggests, because their mismatch is so large. With window switches of W 1 by L 0.5 um (a sigma near 7 mV) the spread over the same 48 samples came to 2.73 mV rms, with a largest trip 8 mV from the mean, and 1 sample of 48 went back against the ramp. Regular pair pfets gave 3.23 mV, but Q then crossed mid-rail up to 7.4 ns after the edge at ss against 2.1 ns; lvt pair pfets of 4 by 1 um gave 3.50 mV alone and 2.56 mV with the larger window switches, with Q at 2.4 and 2.7 ns; with the larger window switches, clear nfets (MEQP, MEQN) of 1.68 by 0.3 um made the decisions go back in 32 of 36 samples. The window switches are now W 1 by L 0.5 um and the pair is unchanged. In the thresholds bench over 20 samples (signoff sim runs of 2026-12-26) comparator 8's offset sigma is now 1.92, 2.43 and 2.06 mV at tt, ss and ff (2.09, 2.69 and 2.26 before) and the largest DNL 0.55, 0.66 and 0.53 LSB (0.77, 0.90 and 0.54 before), with no missing code, so the dnl row is met again. Single comparators still sit up to 9 mV off their taps at ss. In the two comparators farthest from the mean of the 48 samples at ss (-10.3 and -9.5 mV), gate sources that cancelled the threshold mismatch of one group of devices at a time, read from the sample's own draws, showed where the rest comes from: INV1 and INV3 moved the trip by 6.3 and 1.5 mV, the pair pfets by 3.3 mV in both, INV2 and INV4 by 1.5 and 2.0 mV, the reset and load devices by 1.0 and 1.5 mV, and every other group by under 1 mV (scratch runs, not kept in the project). The drawn cell keeps its outline (10,827 um2), DRC and LVS; its trip lies 0.8 to 1.3 mV below the tap at ss, and Q crosses mid-rail 4.6 to 4.7 ns after the edge at ss (comparator_ramp, and comparator_decision read at 15 ns, runs of 2026-12-26).
+
+**Search centre taken before the taps settle.** In the thresholds runs of the local CI run of 2026-12-26 on commit c3717a8, 141 of the 300 trips at tt from below lay exactly one resolution step (0.31 mV) above the search's centre and none one step below it, so the first probe, at the centre, read low for comparators whose final trip lay up to about 1.3 mV below it. The centre is each tap as it stands before the first probe, and over the search the taps move by -1.3 mV at tt, +1.0 mV at ss and +2.0 mV at ff on average, so the first probe compares VIN with a tap that has not yet reached the level against which the trip is reported. Parking the inputs one approach step (20 mV) below their ideal taps instead of 100 mV left this as it was (111 of 300 at tt, thresholds at tt, ss and ff over 20 samples, signoff sim runs of 2026-12-26 with the present comparator) but moved single trips by 0.74 mV rms and up to 4.4 mV, and the largest DNL at ss came to 0.77 LSB against 0.66 with the 100 mV park, so this bench reads the DNL to about 0.1 LSB and the row's margin at ss is thin. The park stays at 100 mV; a longer settle before the centre is taken, or a centre taken from the taps at each probe, is not yet tried.
 
 ## Comparator layout
 
@@ -159,7 +163,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Trim waits that cost more than an operating point.** The CI run of 2026-12-26 on 3ed7051 did not finish within two hours: its macro configuration alone took 6,106 s of wall time for its benches, and the trim bench, at about 450 CPU s a run over 60 runs, was the largest part. A profile of one trim session at ss showed about 40 CPU s for each transient operating point with the clocks that follow it, about 5 s for each probe, and 85 s for a wait of 38 clocks with the clock stopped after a trim change, because the stopped pulse source still set its breakpoints every half period. A new trim code is now settled by an operating point of its own at the present supply and temperature; each operating point takes steps of 100 ns instead of 10 ns, which cost about a fifth less, and falls back to 10 ns where they fail; and the first probe follows the second edge after an operating point instead of the fourth. At ss samples 1 and 2 a session then took 348 and 346 CPU s against 488 and 506 s, sample 1 trimmed to the same transitions and centre error (0.100 LSB), and in sample 2 the transitions moved by 0.4 and 0.1 mV and the centre error from 0.057 to 0.062 LSB (signoff sim runs of 2026-12-26 on a shared machine). The operating point alone in place of the wait changed no figure of either sample. Stopping the clock by stretching its period to a second instead was tried and taken back: after the restart the pulse source set no breakpoints at all, and the next transition moved by 2.3 mV. Shortening the trim sweep's six clocks a code to four was tried on paper from a run's waveform and not kept: after four clocks its T(8) still lies up to 0.45 mV from its level after six.
 
-**CI still past two hours.** On the tree with the changes above the local CI run of 2026-12-26 on c3717a8 (a fresh clone, an empty HOME, up to five other simulations sharing the machine for its last 45 minutes) took 801 s for the drawn blocks' configurations, whose longest was the centre ramp at ss, and 6,682 s for the macro's benches, 47,900 CPU s in all, 26,800 of them in the 60 trim runs (408 to 480 s a run). Its queue, in the order of the specification's rows, ends with the trim sweep (1,307 s, one run started when the last trim run started) and the three model_check runs (about 700 s each, started last), so the last 20 minutes ran on few cores. The trim searches were then given narrower ranges, which cost fewer probes: the holds 4 mV either side of the kept transition instead of 8 (in that run 239 of 240 hold transitions lay within 4 mV, the farthest 4.25 mV away), and the searches at a new code three quarters of a step either side of the predicted transition instead of one and a half (all 67 lay within 1.2 mV of it), each still moving outward where it ended at an edge. With them and with the first probe one edge after an operating point instead of two, a trim session at tt, ss and ff took 30 or 31 clocks against 35, and samples 1 and 2 gave centre errors of 0.106 and 0.037 LSB at tt, 0.100 and 0.062 LSB at ss and 0.150 and 0.113 LSB at ff, against 0.100, 0.037, 0.100, 0.034, 0.150 and 0.060 LSB in the CI run (signoff sim runs of 2026-12-26). But the model's trim-yield run with the same procedure then found no transition in 15, 18 and 203 of 1,000 parts at tt, ss and ff, so the narrower ranges were taken back before the cause was found; the earlier first probe stays. The trim sweep now limits its step to 5 ns, which saved about a tenth of a run and moved the trim steps by up to 0.08 mV, and the centre ramp on the drawn array settles for 8 clocks before it reads T(8) instead of 12, and still reads no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
+**CI still past two hours.** On the tree with the changes above the local CI run of 2026-12-26 on c3717a8 (a fresh clone, an empty HOME, up to five other simulations sharing the machine for its last 45 minutes) took 801 s for the drawn blocks' configurations, whose longest was the centre ramp at ss, and 6,682 s for the macro's benches, 47,900 CPU s in all, 26,800 of them in the 60 trim runs (408 to 480 s a run). Its queue, in the order of the specification's rows, ends with the trim sweep (1,307 s, one run started when the last trim run started) and the three model_check runs (about 700 s each, started last), so the last 20 minutes ran on few cores. The trim searches were then given narrower ranges, which cost fewer probes: the holds 4 mV either side of the kept transition instead of 8 (in that run 239 of 240 hold transitions lay within 4 mV, the farthest 4.25 mV away), and the searches at a new code three quarters of a step either side of the predicted transition instead of one and a half (all 67 lay within 1.2 mV of it), each still moving outward where it ended at an edge. With them and with the first probe one edge after an operating point instead of two, a trim session at tt, ss and ff took 30 or 31 clocks against 35, and samples 1 and 2 gave centre errors of 0.106 and 0.037 LSB at tt, 0.100 and 0.062 LSB at ss and 0.150 and 0.113 LSB at ff, against 0.100, 0.037, 0.100, 0.034, 0.150 and 0.060 LSB in the CI run (signoff sim runs of 2026-12-26). But the model's trim-yield run with the same procedure then found no transition in 15, 18 and 203 of 1,000 parts at tt, ss and ff, so the narrower ranges were taken back before the cause was found; the earlier first probe stays. The trim sweep now limits its step to 5 ns, which saved about a tenth of a run and moved the trim steps by up to 0.08 mV, and the centre ramp on the drawn array settles for 8 clocks before it reads T(8) instead of 12, and still reads no code back at tt, ss and ff (signoff sim runs of 2026-12-26). The CI run that landed commit dcb8376, with these changes, passed in 6,869 s, within the two hours in which a run lands but over the 60 minutes and 12,000 CPU seconds of the budget.
 
 **Operating point of the centre ramp at ss.** On the drawn comparators and ladder with INV2 and INV4 at three times the servo's width, the centre ramp's transient operating point in steps of 10 ns stopped at ss with the time step too small at a body node of comparator 9. In steps of 5 ns and of 20 ns it converged, and the deck now takes 20 ns; the ramp then read no code back at tt, ss and ff (signoff sim runs of 2026-12-26).
 

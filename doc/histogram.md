@@ -17,9 +17,9 @@ These figures come from the model and its parameters at each corner, not from a 
 
 | corner | LSB (mV) | ramp DNL (LSB) | ramp INL (LSB) | sine DNL (LSB) | sine INL (LSB) | missing codes |
 |---|---|---|---|---|---|---|
-| tt | 19.439 | 0.037 | 0.094 | 0.038 | 0.094 | 0 |
-| ss | 19.431 | 0.117 | 0.432 | 0.117 | 0.432 | 0 |
-| ff | 19.451 | 0.115 | 0.352 | 0.115 | 0.351 | 0 |
+| tt | 19.447 | 0.031 | 0.074 | 0.031 | 0.074 | 0 |
+| ss | 19.413 | 0.116 | 0.445 | 0.116 | 0.445 | 0 |
+| ff | 19.417 | 0.113 | 0.363 | 0.112 | 0.363 | 0 |
 
 DNL columns give the largest absolute value over codes 1 to 14, INL columns over transitions 1 to 15.
 The missing codes count both records. The specification's DNL limit is 0.75 LSB.
@@ -28,26 +28,26 @@ The missing codes count both records. The specification's DNL limit is 0.75 LSB.
 
 | code | tt | ss | ff |
 |---|---|---|---|
-| 1 | +0.031 | +0.049 | +0.016 |
-| 2 | +0.021 | +0.050 | -0.010 |
-| 3 | +0.037 | +0.052 | -0.035 |
-| 4 | +0.005 | +0.056 | -0.058 |
-| 5 | -0.000 | +0.064 | -0.078 |
-| 6 | -0.004 | +0.074 | -0.072 |
-| 7 | -0.005 | +0.087 | -0.115 |
-| 8 | -0.029 | -0.117 | +0.081 |
-| 9 | -0.027 | -0.102 | +0.067 |
-| 10 | -0.023 | -0.084 | +0.056 |
-| 11 | -0.016 | -0.065 | +0.046 |
-| 12 | -0.008 | -0.044 | +0.039 |
-| 13 | +0.002 | -0.022 | +0.033 |
-| 14 | +0.014 | +0.003 | +0.030 |
+| 1 | +0.030 | +0.051 | +0.018 |
+| 2 | +0.019 | +0.051 | -0.008 |
+| 3 | +0.010 | +0.054 | -0.033 |
+| 4 | +0.003 | +0.058 | -0.056 |
+| 5 | -0.002 | +0.066 | -0.077 |
+| 6 | -0.005 | +0.076 | -0.095 |
+| 7 | +0.019 | +0.089 | -0.113 |
+| 8 | -0.031 | -0.116 | +0.082 |
+| 9 | -0.029 | -0.100 | +0.069 |
+| 10 | -0.024 | -0.109 | +0.057 |
+| 11 | -0.018 | -0.063 | +0.048 |
+| 12 | -0.010 | -0.042 | +0.040 |
+| 13 | +0.026 | -0.020 | +0.035 |
+| 14 | +0.012 | +0.005 | +0.031 |
 
 ![Transfer function and DNL of the model at each corner](histogram.png)
 
 ## Run
 
-Made by `make histogram` on 2026-12-26 from commit c3717a8. The parameter files in
+Made by `make histogram` on 2026-12-26 from commit dcb8376 with the window switches of W 1 by L 0.5 um (uncommitted). The parameter files in
 model/parameters/ were written by make model-parameters. Their first lines:
 
 | corner | parameter file header |

@@ -59,7 +59,7 @@ Drift from the trim setting, mean (sigma) in mV:
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 1000 | 1000 | 100.0 | 0.262 | 0.231 | 3.22 | 2.61 | 14 to 18 | 0 |
 | ss | 1000 | 1000 | 100.0 | 0.288 | 0.231 | 3.27 | 2.61 | 14 to 18 | 0 |
-| ff | 1000 | 1000 | 100.0 | 0.388 | 0.325 | 3.23 | 2.48 | 14 to 18 | 0 |
+| ff | 1000 | 1000 | 100.0 | 0.388 | 0.319 | 3.23 | 2.48 | 14 to 18 | 0 |
 
 The worst error is the largest absolute error of the four hold settings of a part, over all parts.
 The untrimmed sigma of the parts is the spread of the 7-to-8 transition at TRIM = 16 that the
@@ -68,7 +68,7 @@ transition counts as failed.
 
 ## Run
 
-Made by `make yield` on 2026-12-26 from commit 2e2b9d5. The parameter files in
+Made by `make yield` on 2026-12-26 from commit dcb8376 with the window switches of W 1 by L 0.5 um (uncommitted). The parameter files in
 model/parameters/ were written by make model-parameters. The measured spreads come from the thresholds and trim
 benches of the local CI run of 2026-12-26 on commit c3717a8.
 These figures come from the model, not from a transistor run.

@@ -100,14 +100,14 @@ threshold stands for on a rising ramp.
 
 | corner | transition_error_mv | largest difference | CPU s (thresholds, core, ramp) | cpu_s |
 |---|---|---|---|---|
-| tt | 0.625 | every transition within one step | 141, 134, 450 | 730 |
-| ss | 0.625 | every transition within one step | 150, 117, 420 | 691 |
-| ff | 0.625 | every transition within one step | 125, 110, 442 | 681 |
+| tt | 0.625 | every transition within one step | 128, 127, 558 | 818 |
+| ss | 0.625 | every transition within one step | 166, 108, 421 | 698 |
+| ff | 0.625 | every transition within one step | 127, 106, 521 | 758 |
 
-Each line is one run of `signoff sim signoff/speedwindow.toml model_check --corner CORNER` on
-2026-12-26 on the schematic comparators (INV2 and INV4 at three times the servo's width) and the
-drawn ladder, from which the parameter files in model/parameters were copied. The runs shared the
-machine with about eight other simulations, which inflates CPU time. In a copy of the tree of
+Each line is one run of `signoff sim signoff/speedwindow.toml model_check --corner CORNER` through
+`make model-parameters` on 2026-12-26 on the schematic comparators (window switches of W 1 by
+L 0.5 um) and the drawn ladder, from which the parameter files in model/parameters were copied.
+The runs shared the machine with up to seven other simulations, which inflates CPU time. In a copy of the tree of
 2026-12-25 with comparator 5's VIN and tap pins swapped in the array netlist, the same command
 printed 21.5 mV at ss.
 
