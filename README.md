@@ -29,12 +29,12 @@ speedwindow is the error quantizer of a digital buck controller: a 4-bit window 
 
 ## Results
 
-The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run` on a fresh clone with ../shared beside it and an empty HOME), which ended SIGNOFF OPEN for the macro, with every failed row in signoff/pending, and SIGNOFF PASS for the drawn ladder, comparator and core and for the macro on its drawn comparators and ladder. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only). Rows with samples ran 20 mismatch samples at each corner. After that run, for CPU time, the trim session's first probe moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles, which gives the same start-up figures and still catches the planted start-up fault; signoff sim runs of samples 1 and 2 at tt, ss and ff with that first probe, and with narrower searches that were then taken back, gave centre errors of 0.04 to 0.15 LSB, within 0.06 LSB of that run's for the same samples, and the trim sweep with the 5 ns limit read steps of 4.74 and 5.29 mV and reaches of 79.7 and 76.9 mV (doc/design_notes.md, CI still past two hours). The CI run that landed commit dcb8376, with those changes, passed in 6,869 s. After it the comparator's window switches grew from minimum size to W 1 by L 0.5 um (doc/design_notes.md, Window switches of minimum size): the rows of the thresholds bench (offset_sigma, dnl, missing_codes, window_error, dnl_stretch) come from signoff sim runs of 2026-12-26 on that comparator, 20 samples at each corner, and the other rows from the run of c3717a8, on the comparator with minimum window switches.
+The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run` on a fresh clone with ../shared beside it and an empty HOME), which ended SIGNOFF OPEN for the macro, with every failed row in signoff/pending, and SIGNOFF PASS for the drawn ladder, comparator and core and for the macro on its drawn comparators and ladder. The macro's benches simulate the comparators from their schematic with estimated wire loads and the ladder from its extracted layout (capacitance only). Rows with samples ran 20 mismatch samples at each corner. After that run, for CPU time, the trim session's first probe moved one clock earlier, the trim sweep took a 5 ns step limit, and the start-up deck runs its reference dip first and stops at a case that never settles, which gives the same start-up figures and still catches the planted start-up fault; signoff sim runs of samples 1 and 2 at tt, ss and ff with that first probe, and with narrower searches that were then taken back, gave centre errors of 0.04 to 0.15 LSB, within 0.06 LSB of that run's for the same samples, and the trim sweep with the 5 ns limit read steps of 4.74 and 5.29 mV and reaches of 79.7 and 76.9 mV (doc/design_notes.md, CI still past two hours). The CI run that landed commit dcb8376, with those changes, passed in 6,869 s. After it the comparator's window switches grew from minimum size to W 1 by L 0.5 um (doc/design_notes.md, Window switches of minimum size): the rows of the thresholds bench (offset_sigma, dnl, missing_codes, window_error, dnl_stretch) come from signoff sim runs of 2026-12-26 on that comparator, 20 samples at each corner, and the other rows from the run of c3717a8, on the comparator with minimum window switches, except centre_ramp_steps_back, which the local CI run of 2026-12-26 on commit f862ed5 read on the larger switches.
 
 | row | limit | figure | status | source |
 |---|---|---|---|---|
 | ramp_codes_typical | at most 0 codes | 0 codes at tt | met | ramp, schematic |
-| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic; on the drawn comparators and ladder the centre ramp below holds | ramp, schematic |
+| ramp_codes | at most 0 codes | 0 codes at tt, ss and ff | met on the schematic; on the drawn comparators and ladder the centre ramp below misses at tt | ramp, schematic |
 | latency | 1 cycle | 1 at tt and ff, 3 at ss | missed (pending) | ramp, schematic |
 | full_step_latency (own row) | 1 cycle | 1 at tt, ss and ff | met | ramp, schematic |
 | sample_rate | at least 25 MS/s | 25 MS/s | met | ramp, schematic |
@@ -62,7 +62,7 @@ The figures come from the local CI run of 2026-12-26 on commit c3717a8 (`.ci/run
 | comparator_decisions (sw_comparator alone) | 0 wrong decisions | 0 at tt, ss and ff | met | extracted comparator, signoff/sw_comparator.toml |
 | comparator_ramp_reversals (sw_comparator alone) | 0 decisions back | 0 at tt, ss and ff | met | extracted comparator on a ramp of 0.25 mV a clock up and down across its tap, signoff/sw_comparator.toml |
 | array_code_errors (sw_array alone) | 0 wrong codes | 0 at tt, ss and ff | met | extracted core, signoff/sw_array.toml |
-| centre_ramp_steps_back (macro on the drawn array) | 0 codes back | 0 at tt, ss and ff | met | whole converter on the extracted comparators and ladder, a ramp of 0.25 mV a clock across the 7-to-8 transition, signoff/speedwindow_drawn.toml |
+| centre_ramp_steps_back (macro on the drawn array) | 0 codes back | 1 at tt, 0 at ss and ff | missed at tt (pending): one 7, 8, 7, 8 at the transition since the window switches grew, 0 at every corner before | whole converter on the extracted comparators and ladder, a ramp of 0.25 mV a clock across the 7-to-8 transition, signoff/speedwindow_drawn.toml, local CI run of 2026-12-26 on commit f862ed5 |
 
 The planted wrong-tap fault of the core and the planted start-up and logic faults of the macro were caught in that run.
 

@@ -94,7 +94,7 @@ Each entry is a design failure met while building the macro, with its cause and 
 
 **Offset from the real load of the window nodes.** The schematic's estimated wire loads on DP and DN had been 2 fF, against 45 fF in the drawn cell. They now come from the drawing (18 fF on DPW and DNW, 4 fF on DP and DN), and with them the spread of the trips at ss rose to 4.4 mV (thresholds, two mismatch samples, scratch runs of 2026-12-26), because INV2 and INV4 build less voltage on the heavier nodes. Weaker or longer pair switches did not help (4.7 to 4.8 mV), and neither did INV2 and INV4 at half the length (4.2 mV). With twice the servo's width at its length the spread over six samples came to 2.9 mV, but the CI run of 2026-12-26 on commit 3ed7051, stopped after its thresholds bench, read a DNL of 1.03 LSB and one missing code at ss and 0.81 LSB at tt, from single comparators 8 to 15 mV off their taps. INV2 and INV4 now have three times the servo's width at its length, which keeps their trip where the servo holds VNA. Over six samples at ss the spread was then 2.5 mV with a largest DNL of 0.57 LSB, but over 20 samples at each corner (thresholds, signoff sim runs of 2026-12-26) comparator 8's offset sigma is 2.09, 2.69 and 2.26 mV at tt, ss and ff, every row of offset met, while the largest DNL is 0.77 LSB at tt (sample 17) and 0.90 LSB at ss (sample 16) against 0.75, with no missing code. The trips spread by about 3 mV rms about their taps at ss, yet single comparators sit 8 to 12.6 mV off: comparator 15 in sample 16 at ss, whose offsets at ss also lie within 0.35 mV of +0.9 mV in 7 of the 20 samples, which mismatch alone would hardly give, and comparator 2 in sample 17 at tt. The cause was found later (see "Window switches of minimum size"). The CI run of 2026-12-25 on af33a8d read 0.66 LSB at ss and 0.51 LSB at tt on the previous comparator, but a changed list of devices draws other samples, so the runs do not compare sample by sample. A regular pfet in the pair, with half the lvt device's threshold mismatch, gave 2.7 mV but took Q past 5 ns at ss. Their gates load the arms more, and in the drawn cell an arm that a full-window input had driven towards a rail was then not reset within the high phase at ss, so after a step of 160 mV down the first decision read high 8 mV below the tap and the core read one wrong code at ss. The reset devices are now 1.5 times as wide (1.12 and 2.7 um at L = 2.4 um). Shorter ones, or ones four times as strong at the same area, reset faster but widened the spread to 3.4 and 3.7 mV, because their drains load the arms. The servo's phase margin is 63.6, 73.8 and 69.6 degrees at tt, ss and ff (servo_loop, signoff sim runs of 2026-12-26).
 
-**Window switches of minimum size.** On the comparator alone at ss (comparator_ramp with a span of 25 mV and steps of 0.5 mV a clock, 48 mismatch samples, signoff sim runs of 2026-12-26) the trips spread by 4.9 mV rms with a tail to -19 mV, and the decisions went back against the ramp in 12 of the 48 samples. Gate shifts of 5 mV on single devices of the nominal cell at ss gave the input shift per millivolt: 0.95 for INV1's nfet, 0.75 for its pfet, 0.25 for INV2's pfet, 0.18 for a pair pfet, 0.17 for a pair pfet's switch and 0.025 for a window switch. The kit's threshold mismatch is not Avt / sqrt(WL) alone: a regular nfet's is scaled up with its size, by about 4.2 times at W 0.42 by L 0.15 um, a sigma near 55 mV, and the lvt pfet's Avt is 10.9 mV um against 5.86 for the regular pfet. So the minimum window switches (MWSP and MWSN) and the lvt pair pfets carried most of the spread, the switches far beyond what their sensitivity suggests, because their mismatch is so large. With window switches of W 1 by L 0.5 um (a sigma near 7 mV) the spread over the same 48 samples came to 2.73 mV rms, with a largest trip 8 mV from the mean, and 1 sample of 48 went back against the ramp. Regular pair pfets gave 3.23 mV, but Q then crossed mid-rail up to 7.4 ns after the edge at ss against 2.1 ns; lvt pair pfets of 4 by 1 um gave 3.50 mV alone and 2.56 mV with the larger window switches, with Q at 2.4 and 2.7 ns; with the larger window switches, clear nfets (MEQP, MEQN) of 1.68 by 0.3 um made the decisions go back in 32 of 36 samples. The window switches are now W 1 by L 0.5 um and the pair is unchanged. In the thresholds bench over 20 samples (signoff sim runs of 2026-12-26) comparator 8's offset sigma is now 1.92, 2.43 and 2.06 mV at tt, ss and ff (2.09, 2.69 and 2.26 before) and the largest DNL 0.55, 0.66 and 0.53 LSB (0.77, 0.90 and 0.54 before), with no missing code, so the dnl row is met again. Single comparators still sit up to 9 mV off their taps at ss. In the two comparators farthest from the mean of the 48 samples at ss (-10.3 and -9.5 mV), gate sources that cancelled the threshold mismatch of one group of devices at a time, read from the sample's own draws, showed where the rest comes from: INV1 and INV3 moved the trip by 6.3 and 1.5 mV, the pair pfets by 3.3 mV in both, INV2 and INV4 by 1.5 and 2.0 mV, the reset and load devices by 1.0 and 1.5 mV, and every other group by under 1 mV (scratch runs, not kept in the project). The drawn cell keeps its outline (10,827 um2), DRC and LVS; its trip lies 0.8 to 1.3 mV below the tap at ss, and Q crosses mid-rail 4.6 to 4.7 ns after the edge at ss (comparator_ramp, and comparator_decision read at 15 ns, runs of 2026-12-26).
+**Window switches of minimum size.** On the comparator alone at ss (comparator_ramp with a span of 25 mV and steps of 0.5 mV a clock, 48 mismatch samples, signoff sim runs of 2026-12-26) the trips spread by 4.9 mV rms with a tail to -19 mV, and the decisions went back against the ramp in 12 of the 48 samples. Gate shifts of 5 mV on single devices of the nominal cell at ss gave the input shift per millivolt: 0.95 for INV1's nfet, 0.75 for its pfet, 0.25 for INV2's pfet, 0.18 for a pair pfet, 0.17 for a pair pfet's switch and 0.025 for a window switch. The kit's threshold mismatch is not Avt / sqrt(WL) alone: a regular nfet's is scaled up with its size, by about 4.2 times at W 0.42 by L 0.15 um, a sigma near 55 mV, and the lvt pfet's Avt is 10.9 mV um against 5.86 for the regular pfet. So the minimum window switches (MWSP and MWSN) and the lvt pair pfets carried most of the spread, the switches far beyond what their sensitivity suggests, because their mismatch is so large. With window switches of W 1 by L 0.5 um (a sigma near 7 mV) the spread over the same 48 samples came to 2.73 mV rms, with a largest trip 8 mV from the mean, and 1 sample of 48 went back against the ramp. Regular pair pfets gave 3.23 mV, but Q then crossed mid-rail up to 7.4 ns after the edge at ss against 2.1 ns; lvt pair pfets of 4 by 1 um gave 3.50 mV alone and 2.56 mV with the larger window switches, with Q at 2.4 and 2.7 ns; with the larger window switches, clear nfets (MEQP, MEQN) of 1.68 by 0.3 um made the decisions go back in 32 of 36 samples. The window switches are now W 1 by L 0.5 um and the pair is unchanged. In the thresholds bench over 20 samples (signoff sim runs of 2026-12-26) comparator 8's offset sigma is now 1.92, 2.43 and 2.06 mV at tt, ss and ff (2.09, 2.69 and 2.26 before) and the largest DNL 0.55, 0.66 and 0.53 LSB (0.77, 0.90 and 0.54 before), with no missing code, so the dnl row is met again. But in the local CI run of 2026-12-26 on commit f862ed5, the first with the larger switches, the whole converter on the drawn comparators and ladder read DOUT 7, 8, 7, 8 once on its centre ramp at tt (one code back, 0 at ss and ff, against 0 at every corner before), while the drawn comparator alone read no decision back at any corner; the cause is not found, and that row stands in signoff/pending. Single comparators still sit up to 9 mV off their taps at ss. In the two comparators farthest from the mean of the 48 samples at ss (-10.3 and -9.5 mV), gate sources that cancelled the threshold mismatch of one group of devices at a time, read from the sample's own draws, showed where the rest comes from: INV1 and INV3 moved the trip by 6.3 and 1.5 mV, the pair pfets by 3.3 mV in both, INV2 and INV4 by 1.5 and 2.0 mV, the reset and load devices by 1.0 and 1.5 mV, and every other group by under 1 mV (scratch runs, not kept in the project). The drawn cell keeps its outline (10,827 um2), DRC and LVS; its trip lies 0.8 to 1.3 mV below the tap at ss, and Q crosses mid-rail 4.6 to 4.7 ns after the edge at ss (comparator_ramp, and comparator_decision read at 15 ns, runs of 2026-12-26).
 
 **Search centre taken before the taps settle.** In the thresholds runs of the local CI run of 2026-12-26 on commit c3717a8, 141 of the 300 trips at tt from below lay exactly one resolution step (0.31 mV) above the search's centre and none one step below it, so the first probe, at the centre, read low for comparators whose final trip lay up to about 1.3 mV below it. The centre is each tap as it stands before the first probe, and over the search the taps move by -1.3 mV at tt, +1.0 mV at ss and +2.0 mV at ff on average, so the first probe compares VIN with a tap that has not yet reached the level against which the trip is reported. Parking the inputs one approach step (20 mV) below their ideal taps instead of 100 mV left this as it was (111 of 300 at tt, thresholds at tt, ss and ff over 20 samples, signoff sim runs of 2026-12-26 with the present comparator) but moved single trips by 0.74 mV rms and up to 4.4 mV, and the largest DNL at ss came to 0.77 LSB against 0.66 with the 100 mV park, so this bench reads the DNL to about 0.1 LSB and the row's margin at ss is thin. The park stays at 100 mV; a longer settle before the centre is taken, or a centre taken from the taps at each probe, is not yet tried.
 
